@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# Makefile  build, simulation and checks of the qsdac macro
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists netlists-check tables sim test check pending clean
+
+all: netlists-check rtl
+
+include rtl/rtl.mk
+
+# ---------------------------------------------------------------- netlists
+netlists:
+	$(PYTHON) tools/netlists.py
+	$(PYTHON) benches/stimulus.py
+
+netlists-check:
+	$(PYTHON) tools/netlists.py --check
+	$(PYTHON) benches/stimulus.py --check
+
+# ---------------------------------------------------------------- device tables
+tables:
+	JOBS=$(JOBS) $(PYTHON) tools/tables.py
+
+# ---------------------------------------------------------------- whole circuit at typical
+sim: all
+	$(SIGNOFF) sim signoff/qsdac.toml dac_function --corner tt --out build/sim
+
+# ---------------------------------------------------------------- tests and sign-off
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "---------------------------------------------------------------- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

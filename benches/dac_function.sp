@@ -1,0 +1,31 @@
+dac_function whole circuit through the decoder
+* ---------------------------------------------------------------------------
+* dac_function.sp  settled levels of every cell on both sides and pairs
+* ---------------------------------------------------------------------------
+
+.param code=512 trim_code=16 iref=100u
+.param vdd=1.2 dvdd=1.2
+
+.include ../spice/qsdac.spice
+.include fixture.inc
+.include decoder.inc
+.include stimulus_function.inc
+
+* ---------------------------------------------------------------- start state
+* The decoder holds code 512 on pair A in reset, and the latches start there too.
+.include latch_ic.inc
+
+* ---------------------------------------------------------------- clock
+VCLK CLKS 0 pulse(0 {dvdd} 5n 100p 100p 4.9n 10n)
+RCLK CLKS CLK 50
+
+.options reltol=1e-5 method=gear klu xtrtol=7
+.tran 50p {stop_ns*1n} 0 200p
+.save i(vsensep) i(vsensen) v(clk)
+
+.control
+run
+wrdata levels.dat i(vsensep) i(vsensen)
+.endc
+
+.end

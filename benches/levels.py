@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# levels.py  figures of the whole-circuit transient benches
+# ---------------------------------------------------------------------------
+"""Reads the load currents that a transient bench wrote and prints its figures.
+
+    python3 benches/levels.py function|step|sine [FILE]
+
+FILE defaults to levels.dat in $SIGNOFF_DIR. The file holds wrdata pairs of time and
+i(vsensep), i(vsensen), and for the sine also i(vavdd), i(vdvdd).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+FULL_SCALE_A = 4e-3
+NOMINAL_LSB_A = 2 * FULL_SCALE_A / 1023
+ERROR_LIMIT_LSB = 0.5
+SETTLE_BAND_LSB = 0.5
+
+
+# ---------------------------------------------------------------- reading
+def load(path, extra=()):
+    names = ["ioutp", "ioutn", *extra]
+    columns = measure.read_columns(path, names)
+    time = columns["x"] * 1e9
+    if time.size < 10 or np.any(np.diff(time) < 0):
+        raise measure.MeasureError(f"{path}: time is not an increasing record")
+    return time, columns
+
+
+def differential(columns):
+    return columns["ioutp"] - columns["ioutn"]
+
+
+def level_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise measure.MeasureError(f"read time {when:.3f} ns lies outside the record ({time[0]:.3f} to {time[-1]:.3f} ns)")
+    return float(np.interp(when, time, signal))
+
+
+def levels(time, signal, count):
+    return np.array([level_at(time, signal, stimulus.read_time(sample)) for sample in range(count)])
+
+
+# ---------------------------------------------------------------- function
+def function_figures(time, signal, codes=stimulus.FUNCTION):
+    settled = levels(time, signal, len(codes))
+    codes = np.asarray(codes)
+    if not (np.any(codes == 0) and np.any(codes == 1023)):
+        raise measure.MeasureError("the sequence needs codes 0 and 1023 for its endpoint line")
+    bottom, top = settled[codes == 0].mean(), settled[codes == 1023].mean()
+    lsb = (top - bottom) / 1023
+    if not 0.5 * NOMINAL_LSB_A < lsb < 2 * NOMINAL_LSB_A:
+        raise measure.MeasureError(f"the endpoint line gives an LSB of {lsb * 1e6:.3f} uA, not near {NOMINAL_LSB_A * 1e6:.3f} uA")
+    error = (settled - (bottom + lsb * codes)) / lsb
+    return {
+        "code_errors": int(np.sum(np.abs(error) > ERROR_LIMIT_LSB)),
+        "worst_error_lsb": float(np.max(np.abs(error))),
+        "lsb_ua": lsb * 1e6,
+    }
+
+
+# ---------------------------------------------------------------- step
+def step_figures(time, signal, codes=stimulus.STEP):
+    results = []
+    for sample in range(1, len(codes) - 2):
+        if (codes[sample - 1], codes[sample], codes[sample + 1], codes[sample + 2]) != (511, 512, 512, 512):
+            continue
+        edge = stimulus.output_edge(sample)
+        final = level_at(time, signal, stimulus.read_time(sample + 2))
+        value = measure.settle_ns(time * 1e-9, signal, edge * 1e-9, final, SETTLE_BAND_LSB * NOMINAL_LSB_A,
+                                  end_time=stimulus.output_edge(sample + 1) * 1e-9)
+        results.append((f"pair {stimulus.pair(sample)}", value))
+    if len(results) != 2 or {direction for direction, _ in results} != {"pair A", "pair B"}:
+        raise measure.MeasureError("the sequence must hold one 511-to-512 step on each pair")
+    direction, worst = measure.worst_settle(results)
+    figures = {"settle_ns": worst}
+    figures |= {f"settle_{name[-1].lower()}_ns": value for name, value in results}
+    return figures
+
+
+# ---------------------------------------------------------------- sine
+def period_means(time, signal, first, count):
+    """Mean of the output over each clock period, the zero-order hold that the spectrum sees."""
+    means = []
+    for sample in range(first, first + count):
+        start, stop = stimulus.output_edge(sample), stimulus.output_edge(sample + 1)
+        if start < time[0] or stop > time[-1]:
+            raise measure.MeasureError(f"period {sample} lies outside the record")
+        grid = np.linspace(start, stop, 401)
+        means.append(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
+    return np.array(means)
+
+
+def sine_figures(time, columns, vdd, dvdd, codes=None):
+    """Figures of the tone that follows the lead-in sample."""
+    codes = stimulus.sine() if codes is None else codes
+    record = period_means(time, differential(columns), 1, len(codes))
+    result = measure.sfdr_dbc(record)
+    if result.fundamental_bin != stimulus.SINE_CYCLES:
+        raise measure.MeasureError(f"the tone sits in bin {result.fundamental_bin}, not {stimulus.SINE_CYCLES}")
+    start, stop = stimulus.output_edge(1), stimulus.output_edge(1 + len(codes))
+    inside = (time >= start) & (time <= stop)
+    supply = -(columns["iavdd"] * vdd + columns["idvdd"] * dvdd)
+    power = np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return {
+        "sfdr_dbc": result.dbc,
+        "spur_bin": result.spur_bin,
+        "ideal_sfdr_dbc": measure.sfdr_dbc(np.asarray(codes, dtype=float)).dbc,
+        "power_mw": power * 1e3,
+    }
+
+
+# ---------------------------------------------------------------- command
+def main(arguments):
+    if not arguments or arguments[0] not in ("function", "step", "sine"):
+        raise SystemExit("usage: levels.py function|step|sine [FILE]")
+    kind = arguments[0]
+    path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "levels.dat")
+    try:
+        if kind == "sine":
+            time, columns = load(path, ("iavdd", "idvdd"))
+            figures = sine_figures(time, columns, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
+        else:
+            time, columns = load(path)
+            figures = (function_figures if kind == "function" else step_figures)(time, differential(columns))
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        raise SystemExit(f"error: {kind}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
