@@ -44,6 +44,15 @@ FULL_SCALE_A = 4e-3
 NOMINAL_TEMP = 27
 NOMINAL_SUPPLY = 1.2
 MINUTES = 25
+RELTOL = 1e-6
+
+
+def reltol_scale():
+    """The corner parameter reltol_scale (signoff sim --at reltol_scale=0.1) tightens every run."""
+    value = float(os.environ.get("SIGNOFF_RELTOL_SCALE", "1"))
+    if not 0 < value <= 1:
+        raise BenchError(f"reltol_scale {value} must lie in (0, 1]")
+    return value
 
 
 class BenchError(Exception):
@@ -107,7 +116,7 @@ def deck(header, netlist, code, trim_code, iref, control, nodesets=""):
         "RCLK CLKS CLK 50",
         force_resistors(),
         nodesets,
-        ".options reltol=1e-6 klu",
+        f".options reltol={RELTOL * reltol_scale():.0e} klu",
         ".control",
         "set wr_singlescale",
         "set appendwrite",

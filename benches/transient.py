@@ -45,6 +45,9 @@ def expanded(path):
 
 def deck(name, header, netlist, nodesets):
     title, *body = expanded(HERE / f"dac_{name}.sp")
+    scale = oplevels.reltol_scale()
+    body = [re.sub(r"reltol=(\S+)", lambda match: f"reltol={float(match[1]) * scale:.0e}", line) if line.startswith(".options") else line
+            for line in body]
     return "\n".join([title, header, f'.include "{netlist}"', nodesets, *body, ""])
 
 
