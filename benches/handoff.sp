@@ -12,20 +12,18 @@ Vdvdd_a    dvdd_a      0 {dvdd}
 Vdvdd_b    dvdd_b      0 {dvdd}
 Vdvdd_clk  dvdd_clk    0 {dvdd}
 
-* ----------------------------------------------------------- bias replica
-* Stands in for the bias block and follows the corner. A cascode diode on a
-* 0.30 V source gives VCAS, and a cascoded 32-unit master gives VBN, so the
-* cell's unit drains sit at 0.30 V at every corner.
-Ivcas_ref  avdd  vcas_ref  125u
-Xvcas_ref  vcas_ref vcas_ref drain_set 0 sg13_lv_nmos w=2u l=0.5u m=32
-Vdrain_set drain_set 0 0.30
-Ivbn_ref   avdd  vbn_ref   125u
-Xmaster_cascode vbn_ref vcas_ref master_drain 0 sg13_lv_nmos w=2u l=0.5u m=32
-Xmaster_units   master_drain vbn_ref 0 0 sg13_lv_nmos w=1.2u l=2.5u m=32
-Rvbn       vbn_ref  vbn  10k
-Cvbn       vbn      0    30p
-Rvcas      vcas_ref vcas 10k
-Cvcas      vcas     0    5p
+* ----------------------------------------------------------- bias
+* The macro's own bias and trim at code 16, with IREF into its bench sink. The
+* gates of the rest of the array load VBN, and its other 35 cascodes VCAS.
+Iiref      iref 0 100u
+Riref      iref 0 1meg
+Ciref      iref 0 2p
+Vtrim_low  trim_low  0 0
+Vtrim_high trim_high 0 {vdd}
+Xbias      avdd 0 iref itrim pref vbn vcas bias
+Xtrim      avdd 0 pref trim_low trim_low trim_low trim_low trim_high itrim trim_dac
+Xvbn_load  vbn  0 cparasitic c=30p
+Xvcas_load vcas 0 cparasitic c=1.5p
 
 * ----------------------------------------------------------- unit sources
 Xunit1  src vbn 0 0 sg13_lv_nmos w=1.2u l=2.5u
@@ -104,7 +102,7 @@ Rbn  bn_source bn 1k
 * is lost when ngspice falls back to gmin stepping (seen at ss_cold).
 .ic v(xdrva.mp)={dvdd} v(xdrva.mpb)=0 v(xdrva.mn)=0 v(xdrva.mnb)={dvdd}
 .ic v(xdrvb.mp)=0 v(xdrvb.mpb)={dvdd} v(xdrvb.mn)=0 v(xdrvb.mnb)={dvdd}
-.nodeset v(vbn_ref)=0.45 v(vbn)=0.45 v(vcas_ref)=0.67 v(vcas)=0.67 v(master_drain)=0.30
+.nodeset v(vbn)=0.45 v(itrim)=0.45 v(vcas)=0.67 v(iref)=0.69 v(pref)=0.69 v(src)=0.30
 
 .save v(src) v(xcell.tail) v(vcas) v(vbn) v(gap) v(gan) v(gbp) v(gbn) v(clk) v(clkd) v(clkdb)
 .save i(vdvdd_a) i(vdvdd_b) i(vdvdd_clk) i(vsense_p) i(vsense_n)
