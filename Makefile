@@ -17,11 +17,9 @@ include rtl/rtl.mk
 # ---------------------------------------------------------------- netlists
 netlists:
 	$(PYTHON) tools/netlists.py
-	$(PYTHON) benches/stimulus.py
 
 netlists-check:
 	$(PYTHON) tools/netlists.py --check
-	$(PYTHON) benches/stimulus.py --check
 
 # ---------------------------------------------------------------- device tables
 tables:
