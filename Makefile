@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists netlists-check tables sim test check pending clean
+.PHONY: all netlists netlists-check tables sim test check pending plots tight trim-iref clean
 
 all: netlists-check rtl
 
@@ -45,3 +45,17 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- datasheet curves
+plots:
+	$(PYTHON) tools/plots.py
+
+# ---------------------------------------------------------------- recorded runs outside CI
+# Level benches at ten times tighter reltol, typical corner.
+tight: all
+	$(SIGNOFF) sim signoff/qsdac.toml dac_static trim dac_step dac_function --corner tt --samples 0 \
+	  --at reltol_scale=0.1 --out build/tight
+
+# Trim procedure with the reference current 12 % high and 10 % low.
+trim-iref: all
+	$(SIGNOFF) sim signoff/qsdac.toml trim --corner tt --samples 0 --at iref=112u,90u --out build/trim-iref

@@ -240,7 +240,13 @@ def environment():
     return folder, header, netlist, dvdd
 
 
-def static_bench(iref="100u", trim_code=16):
+def reference_current():
+    """IREF of the bench sink, 100 uA unless a run sets the parameter iref (signoff sim --at iref=112u)."""
+    return os.environ.get("SIGNOFF_IREF", "100u")
+
+
+def static_bench(iref=None, trim_code=16):
+    iref = iref or reference_current()
     folder, header, netlist, dvdd = environment()
     codes = measure.required_codes() + HELD_OUT
     nodesets = seed_nodesets(folder, header, netlist, trim_code, iref)
@@ -259,7 +265,8 @@ def static_bench(iref="100u", trim_code=16):
     }
 
 
-def trim_bench(iref="100u"):
+def trim_bench(iref=None):
+    iref = iref or reference_current()
     folder, header, netlist, dvdd = environment()
     nominal = solve(folder, "nominal", nominal_header(header), netlist, [1023], trim_procedure.NOMINAL_CODE, iref,
                     NOMINAL_SUPPLY, "")
