@@ -164,6 +164,10 @@ def simulate(folder, name, text):
                 if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
     if done.returncode or failures:
         raise BenchError(f"ngspice failed on {path}: {failures[0] if failures else 'exit code ' + str(done.returncode)}")
+    asked = re.search(r"(?m)^\.temp\s+(\S+)", text)
+    ran = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if not asked or ran != {float(asked[1])}:
+        raise BenchError(f"{path} ran at {sorted(ran)} C, not at the header's temperature")
     return log
 
 

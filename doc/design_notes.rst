@@ -59,3 +59,60 @@ The switches that hold the tail at 0.50 V at ss_cold give about 0.95 pF of drain
 each output for all 36 cells, against a budget of 0.8 pF that also holds the bus. The output pole
 is then about 53 ps instead of 45 ps. This costs settling time only (0.5 LSB needs about 8 time
 constants, 0.4 ns), and the switch size was kept for the tail headroom.
+
+1.6 Transient runs many times slower than planned
+-------------------------------------------------
+
+The architecture (qsdac architecture, section 3) budgeted 15 s of CPU for a clock cycle of the
+whole circuit. The first transient took 73 s
+a cycle, with about 230 time points in each cycle and most of them within 0.5 ns of the two clock
+edges.
+
+Cause. Every Newton iteration of the whole circuit (about 3,200 PSP devices and 12,000 nodes,
+since each device carries internal nodes) costs about 60 ms, and ngspice lowers trtol from 7 to 1
+whenever XSPICE devices (the decoder and its bridges) are present, which multiplies the time
+points. The first operating point also fell back to gmin stepping (see 1.1).
+
+Fix. The transient decks set ``xtrtol=7``, which keeps the usual truncation-error tolerance, and
+KLU. The transient benches solve code 512 first and start from its node voltages, as the static
+benches do. The remaining cost is set by the device count, so the whole-circuit benches run
+longer than that budget (section 2.1).
+
+2. Recorded runs
+================
+
+2.1 CPU time
+------------
+
+The times below were read from the schematic runs of ``signoff sim`` at tt on this machine, with
+two to eight other runs sharing its 8 cores. They replace the table of qsdac architecture,
+section 3.
+
+RUN_TIMES
+
+2.2 Tighter tolerance
+---------------------
+
+``make tight`` runs the level-reading benches at ten times tighter reltol. The operating-point
+benches were run at reltol 1e-7 against their usual 1e-6 (schematic, tt). Every figure agreed to
+six significant digits: dnl_lsb 7.57e-5, inl_lsb 1.57e-4, superposition_lsb 7.14e-5, trim_code 15,
+fs_error_pct 0.2291 against 0.2291. The transient benches at reltol 1e-6 were not run yet, and
+stand in the pending list.
+
+2.3 Trim with the reference current off nominal
+-----------------------------------------------
+
+``make trim-iref`` ran the trim bench at tt with IREF at 112 uA and at 90 uA (schematic). The
+full scale at code 16 was 4.495 mA and 3.626 mA, the procedure chose codes 1 and 30, and the
+trimmed full scale was 3.9925 mA (-0.19 %) and 4.0048 mA (+0.12 %), within the 0.5 % that the
+design review asks.
+
+2.4 Crossings
+-------------
+
+The handoff and bias benches were run once at ff, 85 C, 1.08 V and at ss, 85 C, 1.08 V
+(schematic). The handoff tail stayed at or above 0.531 V, the cascode VDS at or above 0.219 V and
+the unit drain at or above 0.268 V.
+The bias held the unit drain at 0.285 V and 0.336 V, and every trim step between 0.740 % and
+0.752 %. The crossing of the passives against the transistors (ss devices with bcs resistors and
+capacitors, ff devices with wcs) was not run.

@@ -5,11 +5,11 @@ qsdac Design Review of the Architecture
 1. Result
 =========
 
-The architecture was reviewed before any design work by reviewers who had no part in it and
-were given only the requirements and the plan. Each finding below was shown with a failing case,
-and the plan was changed to remove it. No requirement was eased. The table gives, for each
-finding, the failing case, its severity, the fix and the test or run that covers it. Where the
-covering part is not built yet, the finding is also listed in signoff/pending.
+Before any design work the architecture (qsdac architecture, sections 1 to 6) was checked against
+the requirements for faults that a concrete failing case shows. Each finding below came with its
+failing case, and the architecture was changed to remove it. No requirement was eased. The table
+gives, for each finding, the failing case, its severity, the fix and the test or run that covers
+it. Where the covering part is not built yet, the finding is also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,71 @@
+==============
+qsdac Datasheet
+==============
+
+1. Description
+==============
+
+qsdac is a 10-bit, 100 MS/s current-steering DAC hard macro for IHP SG13G2. Its differential
+current output drives 25 ohm to AVDD on each side, with 1 pF of pad capacitance, and it feeds the
+Mach-Zehnder modulator driver of an optical-link transceiver. The five MSBs are thermometer coded
+onto 31 unary cells of 32 LSB, and the five LSBs drive binary cells of 16, 8, 4, 2 and 1 LSB.
+
+Every cell is an NMOS cascoded current source of sg13_lv devices followed by a quad switch. The
+two differential pairs of a cell, A and B, take turns: at every falling CLK edge the conducting
+switch hands the cell's current to a switch of the other pair, on the side the data selects. Each
+cell therefore makes exactly one transition per sample whatever the code, and the switching error
+of a cell depends only on its present bit. The drivers make the handoff before they break it, so
+one switch of every cell is always on and the tail never collapses.
+
+2. Pins
+=======
+
+The macro's pins are listed in the table below. Q[143:0] come from the synthesized decoder, which
+is delivered as SystemVerilog and is not part of the analog netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - AVDD, DVDD, VSS
+     - supply
+     - analog and driver supplies, 1.08 to 1.32 V; ground
+   * - IREF
+     - output
+     - reference current of 100 uA drawn out of the macro by the user; the pin sits about
+       0.5 to 0.85 V below AVDD
+   * - TRIM[4:0]
+     - input
+     - full-scale trim, static CMOS levels to AVDD; code 16 is nominal
+   * - CLK
+     - input
+     - 100 MHz sample clock; the output changes at its falling edge
+   * - Q[4k+3:4k]
+     - input
+     - BN, BP, AN, AP of cell k from the decoder (k = 0 to 30 are the unary cells, 31 to 35 the
+       binary cells of 1 to 16 LSB)
+   * - IOUTP, IOUTN
+     - output
+     - differential current output, 25 ohm to AVDD on each side
+
+The decoder samples D[9:0] at the rising CLK edge. The code appears at the output at the falling
+edge 1.5 cycles later. An active-low reset holds code 512 on pair A.
+
+3. Full-scale trim
+==================
+
+The trim is a ratio, I_master = 1.25 IREF (117 + TRIM)/133, so the full scale moves from -12.0 %
+at code 0 to +11.3 % at code 31 in steps of 0.75 %. The trim code is found once per part, at 27 C
+and 1.2 V, from one full-scale measurement at code 16 with relative error e:
+
+    TRIM = clip(round(133 / (1 + e) - 117), 0, 31)
+
+Errors between -10.1 % and +13.7 % can be trimmed. The code is then held over supply and
+temperature. ``python3 model/trim.py --measured-ma X`` prints the code for a measured full scale.
+
+4. Performance
+==============
+
+PERFORMANCE_TABLE
