@@ -17,6 +17,10 @@ state without .nodeset (ngspice drops nodesets when it falls back to gmin steppi
 solution those resistors carry no current, and every switch gate is checked against its code.
 A first operating point at code 512 is solved from scratch, and its node voltages seed the
 nodesets of the code loop, so that each further point converges directly.
+
+gmin is set to 1e-15. ngspice ends gmin stepping with gmin on every node, and 1e-12 S at the gates
+of 1,160 unit sources draws 0.7 nA through the VBN filter resistor at 85 C, which moved VBN by
+69 uV and the full scale by 0.05 % whenever one point fell back to gmin stepping.
 """
 
 import math
@@ -116,7 +120,7 @@ def deck(header, netlist, code, trim_code, iref, control, nodesets=""):
         "RCLK CLKS CLK 50",
         force_resistors(),
         nodesets,
-        f".options reltol={RELTOL * reltol_scale():.0e} klu",
+        f".options reltol={RELTOL * reltol_scale():.0e} klu gmin=1e-15",
         ".control",
         "set wr_singlescale",
         "set appendwrite",
