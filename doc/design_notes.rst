@@ -78,6 +78,19 @@ KLU. The transient benches solve code 512 first and start from its node voltages
 benches do. The remaining cost is set by the device count, so the whole-circuit benches run
 longer than that budget (section 2.1).
 
+1.7 Gmin stepping moves VBN at 85 C
+-----------------------------------
+
+The static run at ss_hot gave a superposition error of 0.24 LSB. As in 1.2, the sum of the output
+currents stepped by 1.9 uA between two points of the same session.
+
+Cause. One point fell back to gmin stepping, which ends with gmin (1e-12 S) on every node. At
+85 C the 1,160 unit gates behind the 100 kohm VBN filter then drew 0.7 nA more than in a direct
+solve, which moved VBN by 69 uV. Every later point started from that solution and kept it.
+
+Fix. The operating-point benches set gmin to 1e-15. A session at ss_hot that falls back to gmin
+stepping at the same point now repeats each level within 6 nA (0.001 LSB).
+
 2. Recorded runs
 ================
 
