@@ -27,24 +27,26 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - Make-before-break is budgeted in volts. The outgoing gate falls only after the incoming
        gate has passed about 90 % of DVDD, and the tail stays at or above 0.42 V, the cascode
        VDS at or above 0.12 V and the unit drains at or above 0.20 V.
-     - handoff bench, rows handoff_tail and handoff_cascode at every corner; crossing runs
-       (``make crossings``) fast, hot and low supply
+     - handoff bench on the macro's own bias, rows handoff_tail, handoff_cascode and handoff_drain
+       at every corner (lowest tail 0.490 V, cascode VDS 0.186 V, both at ss_cold); one run at
+       ff, 85 C, 1.08 V (tail 0.643 V)
    * - R2
      - Output levels near 1.1 V read at reltol 1e-4 are accepted within about 110 uV, which is
        more than the 98 uV settle band and the 79 uV of a -62 dBc spur.
      - blocks the specification
      - Benches read the load currents through 0 V sense sources in series with the load
        resistors, at reltol 1e-6 for operating points and 1e-5 for transients.
-     - ``make tight``: each level-reading bench once at ten times tighter reltol, recorded in the
-       design notes
+     - ``make tight``: dac_static, trim and dac_step at ten times tighter reltol moved no figure by
+       more than 1e-6 LSB, 1e-5 % and 0.009 ns (design notes, section 2.2); dac_function and
+       dac_sine at 1e-6 are not run yet (pending)
    * - R3
      - Cell currents read inside the running macro need an ammeter between blocks, and drawn
        device names change on extraction.
      - blocks the specification
      - dac_static reads output levels at 38 isolating codes, builds all 1,024 codes by
        superposition and checks 8 held-out codes directly.
-     - dac_static prints superposition_lsb (own row, at most 0.05 LSB); the planted 5 % width
-       error is not built yet (pending)
+     - dac_static prints superposition_lsb (own row superposition, at most 0.05 LSB, at most
+       1.6e-4 LSB at the corners); the planted 5 % width error is not built yet (pending)
    * - R4
      - Extracted array, corners and faults add up to about 42 minutes of CI on 8 cores.
      - blocks the CI aim
@@ -57,7 +59,10 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - costs margin
      - Every unit is its own instance, in the schematic as in the layout.
      - cs_array is generated with 1,024 separate instances; dac_static prints unary_sigma_pct in
-       each mismatch sample (own row on the mean over the 8 samples)
+       each mismatch sample, and the stretch row unary_sigma prints their mean. The first run gave
+       0.316 %, below the review's 0.36 +/- 0.02 % band, which assumed a 2.0 % unit (the unit here
+       is 1.95 %, which predicts 0.345 %); a cell lumped as m = 32 would give 0.51 %. The band is
+       listed as a miss in the pending list.
    * - R6
      - At nominal tt the model and transistor INL are both only the output-impedance bow, so a
        model with no mismatch or swapped binary cells would still agree.
@@ -68,7 +73,8 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - A 64-sample, 7-cycle ideal 10-bit tone gives 65.7 to 72.8 dBc depending on its phase.
      - costs margin
      - The phase is fixed where the ideal sequence gives 72.8 dBc, and ideal_sfdr_dbc is printed.
-     - measurement tests of the FFT (72.8 dBc at the fixed phase, factor of 2 and bin slip)
+     - measurement tests of the FFT (72.8 dBc at the fixed phase, factor of 2 and bin slip);
+       dac_sine prints ideal_sfdr_dbc beside sfdr_dbc
    * - R8
      - Alternating 511 and 512 lands every step on the same pair, so one handoff direction is
        never measured.
@@ -80,8 +86,8 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - A linear trim rule on a ratio trim leaves -1.5 % at e = +12 %.
      - costs margin
      - TRIM = clip(round(133 / (1 + e) - 117), 0, 31).
-     - trim procedure tests (codes 31, 31, 24, 16, 8, 2); trim bench at IREF 112 uA and 90 uA
-       (``make trim-iref``)
+     - trim procedure tests (codes 31, 31, 24, 16, 8, 2); ``make trim-iref`` at tt ended at
+       -0.19 % (112 uA) and +0.12 % (90 uA)
    * - R10
      - A 1-unit cell steered to the wrong side on pair B is one differential LSB off, which a
        1 LSB threshold does not count.
