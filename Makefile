@@ -8,9 +8,13 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists netlists-check tables sim test check pending plots tight trim-iref clean
+.PHONY: all deps netlists netlists-check tables sim test check pending plots tight trim-iref clean
 
-all: netlists-check rtl
+all: deps netlists-check rtl
+
+# ---------------------------------------------------------------- Python packages
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 
 include rtl/rtl.mk
 
