@@ -11,6 +11,7 @@ point starts from nodesets that a solve of the same circuit at code 512 gives (s
 because ngspice otherwise falls back to gmin stepping, which takes minutes on the whole circuit.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -69,7 +70,7 @@ def run(name):
     path = folder / "levels.dat"
     if name == "sine":
         time, columns = levels.load(path, ("iavdd", "idvdd"))
-        return levels.sine_figures(time, columns, float(oplevels.os.environ["SIGNOFF_VDD"]), dvdd)
+        return levels.sine_figures(time, columns, float(os.environ["SIGNOFF_VDD"]), dvdd)
     time, columns = levels.load(path)
     measure_figures = levels.function_figures if name == "function" else levels.step_figures
     return measure_figures(time, levels.differential(columns))

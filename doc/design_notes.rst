@@ -97,11 +97,52 @@ stepping at the same point now repeats each level within 6 nA (0.001 LSB).
 2.1 CPU time
 ------------
 
-The times below were read from the schematic runs of ``signoff sim`` at tt on this machine, with
-two to eight other runs sharing its 8 cores. They replace the table of qsdac architecture,
-section 3.
+The times below are wall times of single runs in the whole ``signoff run`` of commit 9ada3a7 on
+this machine (schematic), with 8 to 14 runs sharing its 8 cores, so each is close to its CPU time.
+They replace the table of qsdac architecture, section 3.
 
-RUN_TIMES
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - Budget a run
+   * - handoff
+     - 5 corners
+     - 0.5
+     - 0.5
+   * - dac_static
+     - 5 corners and 8 samples
+     - 7 to 13
+     - 2
+   * - trim
+     - 5 corners and 8 samples
+     - 2 to 3
+     - 1
+   * - dac_function
+     - 5 corners
+     - 19 to 21
+     - 6
+   * - dac_step
+     - 5 corners
+     - 22 to 24
+     - 3
+   * - dac_sine
+     - tt
+     - 93 (about 70 of CPU)
+     - 20
+   * - decoder
+     - 1
+     - 0.3
+     - 1
+
+The whole-circuit benches are over their budgets by three to eight times, for the reasons of 1.6.
+A transient cycle costs about 60 s of CPU and a static point about 13 s. dac_sine, which plays 69
+cycles in one run, sets the length of the whole run, and the five dac_step runs and five
+dac_function runs take most of the cores. The whole run of commit 9ada3a7 took 90 minutes on 8
+cores and 342 minutes of CPU, with other runs sharing the cores during its last hour, against the
+30 minutes that the architecture aims at. It stays inside the 120 minutes that CI allows.
 
 2.2 Tighter tolerance
 ---------------------
@@ -109,7 +150,8 @@ RUN_TIMES
 ``make tight`` runs the level-reading benches at ten times tighter reltol. The operating-point
 benches were run at reltol 1e-7 against their usual 1e-6 (schematic, tt). Every figure agreed to
 six significant digits: dnl_lsb 7.57e-5, inl_lsb 1.57e-4, superposition_lsb 7.14e-5, trim_code 15,
-fs_error_pct 0.2291 against 0.2291. The transient benches at reltol 1e-6 were not run yet, and
+fs_error_pct 0.2291 against 0.2291. dac_step at reltol 1e-6 gave a settling time of 0.741 ns
+against 0.750 ns (schematic, tt). dac_function and dac_sine at 1e-6 were not run by then, and
 stand in the pending list.
 
 2.3 Trim with the reference current off nominal

@@ -74,7 +74,8 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - costs margin
      - The phase is fixed where the ideal sequence gives 72.8 dBc, and ideal_sfdr_dbc is printed.
      - measurement tests of the FFT (72.8 dBc at the fixed phase, factor of 2 and bin slip);
-       dac_sine prints ideal_sfdr_dbc beside sfdr_dbc
+       dac_sine prints ideal_sfdr_dbc beside sfdr_dbc (72.74 dBc against 72.76 dBc at tt,
+       schematic, whole run of commit 9ada3a7)
    * - R8
      - Alternating 511 and 512 lands every step on the same pair, so one handoff direction is
        never measured.

@@ -51,7 +51,7 @@ def sine_plot():
     decibels = 20 * np.log10(np.maximum(amplitude, 1e-12) / amplitude.max())
     frequency = np.arange(amplitude.size) * 100 / record.size
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.stem(frequency[1:], decibels[1:], basefmt=" ")
+    axis.stem(frequency[1:], decibels[1:], basefmt=" ", bottom=-110)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-110, 5)
