@@ -68,4 +68,32 @@ temperature. ``python3 model/trim.py --measured-ma X`` prints the code for a mea
 4. Performance
 ==============
 
-PERFORMANCE_TABLE
+The figures below come from the `signoff run` of `.ci/run` at commit 7d37ee4 (schematic, no mismatch unless
+stated). Figures of the Python model and of the drawn array are not available yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Resolution
+     - 10 bits
+   * - Sample rate
+     - 100 MS/s
+   * - Full-scale current (each side)
+     - 4 mA, trimmed within 0.61 %
+   * - DNL, corners / 8 mismatch samples
+     - 0.0003 LSB / 0.38 LSB
+   * - INL, corners / 8 mismatch samples
+     - 0.0003 LSB / 0.77 LSB
+   * - Settling to 0.5 LSB, 511 to 512
+     - 1.12 ns worst (ss_cold)
+   * - SFDR, 10.9 MHz tone, tt
+     - 72.7 dBc (ideal sequence 72.8 dBc)
+   * - Supply power, tt
+     - 5.77 mW
+   * - Supply
+     - 1.08 to 1.32 V, 0 to 85 C
+
+The step response and the spectrum of the tone at tt are shown in doc/plots/step_tt.png and
+doc/plots/sine_tt.png, drawn by tools/plots.py from the whole run of commit 9ada3a7.

@@ -142,7 +142,9 @@ A transient cycle costs about 60 s of CPU and a static point about 13 s. dac_sin
 cycles in one run, sets the length of the whole run, and the five dac_step runs and five
 dac_function runs take most of the cores. The whole run of commit 9ada3a7 took 90 minutes on 8
 cores and 342 minutes of CPU, with other runs sharing the cores during its last hour, against the
-30 minutes that the architecture aims at. It stays inside the 120 minutes that CI allows.
+30 minutes that the architecture aims at. ``.ci/run`` in a fresh clone of commit 7d37ee4 then
+took 80 minutes (331 minutes of CPU), sharing the cores with one other run for most of its length.
+It stays inside the 120 minutes that CI allows.
 
 2.2 Tighter tolerance
 ---------------------
@@ -151,8 +153,9 @@ cores and 342 minutes of CPU, with other runs sharing the cores during its last 
 benches were run at reltol 1e-7 against their usual 1e-6 (schematic, tt). Every figure agreed to
 six significant digits: dnl_lsb 7.57e-5, inl_lsb 1.57e-4, superposition_lsb 7.14e-5, trim_code 15,
 fs_error_pct 0.2291 against 0.2291. dac_step at reltol 1e-6 gave a settling time of 0.741 ns
-against 0.750 ns (schematic, tt). dac_function and dac_sine at 1e-6 were not run by then, and
-stand in the pending list.
+against 0.750 ns, and dac_function gave no code error with its worst level 0.0792 LSB off the
+endpoint line in both runs (schematic, tt). dac_sine at 1e-6 was not run, because its run at 1e-5
+already takes about 70 minutes of CPU, and it stands in the pending list.
 
 2.3 Trim with the reference current off nominal
 -----------------------------------------------

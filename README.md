@@ -33,7 +33,38 @@ ratio trim sets the full scale over -12 % to +11.3 % in steps of 0.75 %.
 
 ## Results
 
-RESULTS_TABLE
+The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run` printed
+it, in a fresh clone of commit 7d37ee4 on an 8-core machine (80 minutes). Every figure comes from
+the schematic, since no block is drawn yet, and the model rows wait for the Python model. Worst is
+the worst value over the five corners, or over the eight fixed-seed mismatch samples for the rows
+named mismatch. The run ended with `SIGNOFF OPEN`: every row that failed is in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| function | at most 0 | 0 | codes | tt | met on the schematic |
+| sine_sfdr | at least 62 | 72.744 | dBc | tt | met on the schematic |
+| dnl | at most 0.8 | 0.00026486 | LSB | ss_hot | met on the schematic |
+| dnl_mismatch | at most 0.8 | 0.37917 | LSB | tt sample 6 | met on the schematic |
+| inl | at most 1.5 | 0.00033392 | LSB | ss_hot | met on the schematic |
+| inl_mismatch | at most 1.5 | 0.76577 | LSB | tt sample 8 | met on the schematic |
+| settle | at most 5 | 1.1217 | ns | ss_cold | met on the schematic |
+| fs_trimmed | at most 3 | 0.60283 | % | ff_cold | met on the schematic |
+| fs_trimmed_mismatch | at most 3 | 0.36083 | % | tt sample 1 | met on the schematic |
+| fs_untrimmed (stretch) | no limit | 0.51377 | % | tt | measured on the schematic (stretch) |
+| power | at most 12 | 5.7702 | mW | tt | met on the schematic |
+| sfdr (model) | at least 62 | - | dBc | - | not measured (pending) |
+| sfdr_nyquist (model, stretch) | at least 58 | - | dBc | - | not measured (pending) (stretch) |
+| model_inl | at most 0.2 | - | LSB | - | not measured (pending) |
+| decoder_bench | at most 0 | 0 | count | tt | met |
+| decoder_reset | at most 0 | 0 | count | tt | met |
+| flow_setup | at least 0 | - | ns | - | not measured (pending) |
+| flow_hold | at least 0 | - | ns | - | not measured (pending) |
+| flow_route | at most 0 | - | count | - | not measured (pending) |
+| handoff_tail | at least 0.42 | 0.48975 | V | ss_cold | met on the schematic |
+| handoff_drain | at least 0.2 | 0.2694 | V | ff_cold | met on the schematic |
+| handoff_cascode | at least 0.12 | 0.18563 | V | ss_cold | met on the schematic |
+| superposition | at most 0.05 | 0.00015746 | LSB | fs_cold | met on the schematic |
+| unary_sigma (stretch) | no limit | 0.31591 | % | tt, mean of 8 samples | measured on the schematic (stretch) |
 
 ## Tools
 
