@@ -23,7 +23,6 @@ of 1,160 unit sources draws 0.7 nA through the VBN filter resistor at 85 C, whic
 69 uV and the full scale by 0.05 % whenever one point fell back to gmin stepping.
 """
 
-import math
 import os
 import re
 import subprocess
