@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists netlists-check tables sim test check pending plots tight trim-iref clean
+.PHONY: all deps netlists netlists-check tables sim test check pending plots tight tight-sine trim-iref clean
 
 all: deps netlists-check rtl
 
@@ -59,6 +59,13 @@ plots:
 tight: all
 	$(SIGNOFF) sim signoff/qsdac.toml dac_static trim dac_step dac_function --corner tt --samples 0 \
 	  --at reltol_scale=0.1 --out build/tight
+
+# dac_sine at ten times tighter reltol. It runs about three times longer than in CI, so its
+# configuration raises signoff's patience; everything else is signoff/qsdac.toml.
+tight-sine: all
+	@mkdir -p build
+	printf 'include = "signoff/qsdac.toml"\nname = "qsdac"\npatience = 3\n' > build/tight-sine.toml
+	$(SIGNOFF) sim build/tight-sine.toml dac_sine --corner tt --samples 0 --at reltol_scale=0.1 --out build/tight-sine
 
 # Trim procedure with the reference current 12 % high and 10 % low.
 trim-iref: all

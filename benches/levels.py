@@ -5,6 +5,7 @@
 """Reads the load currents that a transient bench wrote and prints its figures.
 
     python3 benches/levels.py function|step|sine [FILE]
+    python3 benches/levels.py compare FILE FILE     two runs of dac_sine, period by period
 
 FILE defaults to levels.dat in $SIGNOFF_DIR. The file holds wrdata pairs of time and
 i(vsensep), i(vsensen), and for the sine also i(vavdd), i(vdvdd).
@@ -121,14 +122,31 @@ def sine_figures(time, columns, vdd, dvdd, codes=None):
     }
 
 
+# ---------------------------------------------------------------- two runs of one tone
+def compare_sines(first, second, codes=None):
+    """Largest difference between the period means of two records of the sine, and their SFDR."""
+    codes = stimulus.sine() if codes is None else codes
+    means = [period_means(time, signal, 1, len(codes)) for time, signal in (first, second)]
+    sfdr = [measure.sfdr_dbc(record).dbc for record in means]
+    return {
+        "mean_difference_lsb": float(np.max(np.abs(means[0] - means[1])) / NOMINAL_LSB_A),
+        "sfdr_first_dbc": sfdr[0],
+        "sfdr_second_dbc": sfdr[1],
+        "sfdr_difference_db": abs(sfdr[0] - sfdr[1]),
+    }
+
+
 # ---------------------------------------------------------------- command
 def main(arguments):
-    if not arguments or arguments[0] not in ("function", "step", "sine"):
-        raise SystemExit("usage: levels.py function|step|sine [FILE]")
+    if not arguments or arguments[0] not in ("function", "step", "sine", "compare") or (arguments[0] == "compare") != (len(arguments) == 3):
+        raise SystemExit("usage: levels.py function|step|sine [FILE] | compare FILE FILE")
     kind = arguments[0]
     path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "levels.dat")
     try:
-        if kind == "sine":
+        if kind == "compare":
+            records = [load(name, ("iavdd", "idvdd")) for name in arguments[1:]]
+            figures = compare_sines(*[(time, differential(columns)) for time, columns in records])
+        elif kind == "sine":
             time, columns = load(path, ("iavdd", "idvdd"))
             figures = sine_figures(time, columns, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
         else:

@@ -64,7 +64,9 @@ def link_decoder(folder):
 def run(name):
     folder, header, netlist, dvdd = oplevels.environment()
     nodesets = oplevels.seed_nodesets(folder, header, netlist, 16, "100u")
-    oplevels.MINUTES = MINUTES[name]
+    # A tighter reltol adds time points roughly as its cube root for second-order gear,
+    # and Newton iterations on top, so the time-out grows with its square root.
+    oplevels.MINUTES = MINUTES[name] / oplevels.reltol_scale() ** 0.5
     link_decoder(folder)
     oplevels.simulate(folder, f"dac_{name}", deck(name, header, netlist, nodesets))
     path = folder / "levels.dat"

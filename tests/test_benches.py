@@ -110,6 +110,41 @@ def test_sine_refuses_a_tone_in_the_wrong_bin():
         levels.sine_figures(time, columns, 1.2, 1.2, codes)
 
 
+def sine_columns():
+    return staircase(stimulus.sine_sequence())
+
+
+def test_compare_of_one_record_with_itself_is_zero():
+    record = sine_columns()
+    figures = levels.compare_sines(record, record)
+    assert figures["mean_difference_lsb"] == 0
+    assert figures["sfdr_difference_db"] == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compare_finds_one_period_off_by_a_known_amount(order):
+    time, signal = sine_columns()
+    shifted = signal.copy()
+    period = (time >= stimulus.output_edge(20)) & (time < stimulus.output_edge(21))
+    shifted[period] += 0.03 * LSB
+    first, second = [(time, signal), (time, shifted)][::order]
+    figures = levels.compare_sines(first, second)
+    assert figures["mean_difference_lsb"] == pytest.approx(0.03, rel=0.02)
+    assert figures["sfdr_first_dbc"] != figures["sfdr_second_dbc"]
+
+
+def test_compare_needs_both_records_to_cover_the_tone():
+    time, signal = sine_columns()
+    keep = time < stimulus.output_edge(40)
+    with pytest.raises(measure.MeasureError):
+        levels.compare_sines((time, signal), (time[keep], signal[keep]))
+
+
+def test_compare_command_wants_two_files(tmp_path):
+    with pytest.raises(SystemExit, match="usage"):
+        levels.main(["compare", str(tmp_path / "one.dat")])
+
+
 # ---------------------------------------------------------------- files
 def test_load_reads_a_written_table(tmp_path):
     time, signal = staircase(stimulus.FUNCTION)
