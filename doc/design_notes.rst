@@ -97,50 +97,55 @@ stepping at the same point now repeats each level within 6 nA (0.001 LSB).
 2.1 CPU time
 ------------
 
-The times below are wall times of single runs in the whole ``signoff run`` of commit 9ada3a7 on
-this machine (schematic), with 8 to 14 runs sharing its 8 cores, so each is close to its CPU time.
-They replace the table of qsdac architecture, section 3.
+The table gives the CPU time (user and system time that ``time`` reports) of one
+``signoff sim signoff/qsdac.toml BENCH --corner tt --samples 0`` of each bench at commit da5c83b,
+schematic. Nine runs were started together on the eight cores of this machine, and every run but
+the two sine runs had ended after 8 minutes, so each figure is close to the bench's CPU time alone.
+The budget is that of qsdac architecture, section 3.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - Minutes a run
+     - Runs in CI
+     - CPU minutes a run, alone at tt
      - Budget a run
    * - handoff
      - 5 corners
-     - 0.5
-     - 0.5
+     - 0.18
+     - 0.2
+   * - bias
+     - 5 corners
+     - 0.18
+     - not budgeted
    * - dac_static
      - 5 corners and 8 samples
-     - 7 to 13
-     - 2
+     - 2.54
+     - 1.5
    * - trim
      - 5 corners and 8 samples
-     - 2 to 3
-     - 1
+     - 0.67
+     - 0.5
    * - dac_function
      - 5 corners
-     - 19 to 21
-     - 6
+     - 7.56
+     - 8
    * - dac_step
      - 5 corners
-     - 22 to 24
-     - 3
+     - 5.82
+     - 6
    * - dac_sine
      - tt
-     - 93 (about 70 of CPU)
-     - 20
+     - 29.3
+     - 40 in segments of at most 10
    * - decoder
      - 1
-     - 0.3
-     - 1
+     - 0.06
+     - 0.5
 
-The whole-circuit benches are over their budgets by three to eight times, for the reasons of 1.6.
-A transient cycle costs about 60 s of CPU and a static point about 13 s. dac_sine, which plays 69
-cycles in one run, sets the length of the whole run, and the five dac_step runs and five
-dac_function runs take most of the cores. The whole run of commit 9ada3a7 took 90 minutes on 8
+A transient clock cycle costs about 26 s of CPU and a static point about 3 s. If every corner
+cost what tt does, the runs of one CI would add up to about 140 CPU-minutes alone. dac_sine, which
+plays 69 cycles in one run, sets the length of the whole run. The whole run of commit 9ada3a7 took 90 minutes on 8
 cores and 342 minutes of CPU, with other runs sharing the cores during its last hour, against the
 30 minutes that the architecture aims at. ``.ci/run`` in a fresh clone of commit 7d37ee4 then
 took 80 minutes (331 minutes of CPU), sharing the cores with one other run for most of its length.
@@ -154,8 +159,18 @@ benches were run at reltol 1e-7 against their usual 1e-6 (schematic, tt). Every 
 six significant digits: dnl_lsb 7.57e-5, inl_lsb 1.57e-4, superposition_lsb 7.14e-5, trim_code 15,
 fs_error_pct 0.2291 against 0.2291. dac_step at reltol 1e-6 gave a settling time of 0.741 ns
 against 0.750 ns, and dac_function gave no code error with its worst level 0.0792 LSB off the
-endpoint line in both runs (schematic, tt). dac_sine at 1e-6 was not run, because its run at 1e-5
-already takes about 70 minutes of CPU, and it stands in the pending list.
+endpoint line in both runs (schematic, tt).
+
+``make tight-sine`` ran dac_sine at reltol 1e-6 at commit da5c83b (schematic, tt, 52 minutes of
+CPU). Against the run at 1e-5 of section 2.1, sfdr_dbc moved from 72.744 to 72.752 dBc and
+power_mw from 5.7702 to 5.7711, within the 0.5 dB that the design review allows.
+``python3 benches/levels.py compare`` read the two records period by period. The levels settled
+at the end of each period agreed within 2e-5 LSB. The period means differed by at most 0.048 LSB,
+and a fit left no more than 0.003 LSB of that difference once two linear terms were removed: the
+output edge 0.84 ps later and a gain of 1e-4 on the period means, both at the tighter tolerance.
+Neither makes a harmonic, which is why the SFDR held. A comparison of two sine records to
+0.01 LSB, such as a segmented record against the single run, must therefore run both at one
+tolerance.
 
 2.3 Trim with the reference current off nominal
 -----------------------------------------------

@@ -91,7 +91,9 @@ make check    # build everything, run the measurement tests, then signoff run on
 by printing `signoff/pending`, the list of every row not met and every part not built yet, each
 with its reason. Longer runs are separate targets: `make tables` (gm/ID and delay tables of the
 kit devices), `make netlists` (the generated netlists and stimuli), `make rtl-test` (the decoder
-testbench).
+testbench). The recorded runs outside CI are `make tight` and `make tight-sine` (the level-reading
+benches at ten times tighter reltol) and `make trim-iref` (the trim with IREF off nominal); their
+results are in the design notes.
 
 ## Repository
 
