@@ -149,7 +149,11 @@ plays 69 cycles in one run, sets the length of the whole run. The whole run of c
 cores and 342 minutes of CPU, with other runs sharing the cores during its last hour, against the
 30 minutes that the architecture aims at. ``.ci/run`` in a fresh clone of commit 7d37ee4 then
 took 80 minutes (331 minutes of CPU), sharing the cores with one other run for most of its length.
-It stays inside the 120 minutes that CI allows.
+
+``.ci/run`` in a fresh clone of commit be29f70, with an empty HOME, on this machine with nothing
+else running, took 34.8 minutes and 156.5 minutes of CPU (user and system time). Its spec check
+took 2,073 s. Every bench but dac_sine had ended within 27 minutes, and the single dac_sine run
+set the rest. The run stays inside the 120 minutes that CI allows, but not the 30-minute aim.
 
 2.2 Tighter tolerance
 ---------------------
