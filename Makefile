@@ -60,7 +60,7 @@ tight: all
 	$(SIGNOFF) sim signoff/qsdac.toml dac_static trim dac_step dac_function --corner tt --samples 0 \
 	  --at reltol_scale=0.1 --out build/tight
 
-# dac_sine at ten times tighter reltol. It runs about three times longer than in CI, so its
+# dac_sine at ten times tighter reltol. It runs about twice as long as in CI, so its
 # configuration raises signoff's patience; everything else is signoff/qsdac.toml.
 tight-sine: all
 	@mkdir -p build
