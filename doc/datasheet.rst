@@ -69,7 +69,8 @@ temperature. ``python3 model/trim.py --measured-ma X`` prints the code for a mea
 ==============
 
 The figures below come from the `signoff run` of `.ci/run` at commit be29f70 (schematic, no mismatch
-unless stated), which repeated those of commit 7d37ee4. Figures of the Python model and of the drawn array are not available yet.
+unless stated), which repeated those of commit 7d37ee4. Figures of the Python model and of the
+drawn array are not available yet.
 
 .. list-table::
    :header-rows: 1

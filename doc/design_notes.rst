@@ -143,10 +143,12 @@ The budget is that of qsdac architecture, section 3.
      - 0.06
      - 0.5
 
-A transient clock cycle costs about 26 s of CPU and a static point about 3 s. If every corner
-cost what tt does, the runs of one CI would add up to about 140 CPU-minutes alone. dac_sine, which
-plays 69 cycles in one run, sets the length of the whole run. The whole run of commit 9ada3a7 took 90 minutes on 8
-cores and 342 minutes of CPU, with other runs sharing the cores during its last hour, against the
+A transient clock cycle costs about 26 s of CPU and a static point about 3 s. dac_static and
+trim are over their budgets because every code point still starts from the nodesets of the seed
+solution, not from the point before it. If every corner cost what tt does, the runs of one CI
+would add up to about 140 CPU-minutes alone. dac_sine, which plays 69 cycles in one run, sets the
+length of the whole run. The whole run of commit 9ada3a7 took 90 minutes on 8 cores and 342
+minutes of CPU, with other runs sharing the cores during its last hour, against the
 30 minutes that the architecture aims at. ``.ci/run`` in a fresh clone of commit 7d37ee4 then
 took 80 minutes (331 minutes of CPU), sharing the cores with one other run for most of its length.
 

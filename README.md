@@ -35,8 +35,9 @@ ratio trim sets the full scale over -12 % to +11.3 % in steps of 0.75 %.
 
 The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run` printed
 it, in a fresh clone of commit be29f70 on an otherwise idle 8-core machine (35 minutes, 156
-minutes of CPU). The circuit is that of commit 7d37ee4, whose run gave the same figures. Every figure comes from
-the schematic, since no block is drawn yet, and the model rows wait for the Python model. Worst is
+minutes of CPU). The circuit is that of commit 7d37ee4, whose run gave the same figures. Every
+figure comes from the schematic, since no block is drawn yet, and the model rows wait for the
+Python model. Worst is
 the worst value over the five corners, or over the eight fixed-seed mismatch samples for the rows
 named mismatch. The run ended with `SIGNOFF OPEN`: every row that failed is in signoff/pending.
 
