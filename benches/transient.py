@@ -7,7 +7,7 @@
     python3 benches/transient.py function|step|sine
 
 The deck is benches/dac_<name>.sp, run with the corner's header and cells. Its first operating
-point starts from nodesets that a solve of the same circuit at code 512 gives (see oplevels.py),
+point starts from nodesets that a solve of the same circuit at code 512 gives (see spicerun.py),
 because ngspice otherwise falls back to gmin stepping, which takes minutes on the whole circuit.
 """
 
@@ -21,7 +21,7 @@ sys.path.insert(0, str(HERE))
 
 import levels  # noqa: E402
 import measure  # noqa: E402
-import oplevels  # noqa: E402
+import spicerun  # noqa: E402
 
 MINUTES = {"function": 50, "step": 50, "sine": 110}
 
@@ -46,7 +46,7 @@ def expanded(path):
 
 def deck(name, header, netlist, nodesets):
     title, *body = expanded(HERE / f"dac_{name}.sp")
-    scale = oplevels.reltol_scale()
+    scale = spicerun.reltol_scale()
     body = [re.sub(r"reltol=(\S+)", lambda match: f"reltol={float(match[1]) * scale:.0e}", line) if line.startswith(".options") else line
             for line in body]
     return "\n".join([title, header, f'.include "{netlist}"', nodesets, *body, ""])
@@ -55,20 +55,20 @@ def deck(name, header, netlist, nodesets):
 def link_decoder(folder):
     image = HERE.parent / "build" / "rtl" / "decoder.vvp"
     if not image.is_file():
-        raise oplevels.BenchError(f"{image} is missing (make rtl)")
+        raise spicerun.BenchError(f"{image} is missing (make rtl)")
     link = folder / "decoder.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(image)
 
 
 def run(name):
-    folder, header, netlist, dvdd = oplevels.environment()
-    nodesets = oplevels.seed_nodesets(folder, header, netlist, 16, "100u")
+    folder, header, netlist, dvdd = spicerun.environment()
+    nodesets = spicerun.seed_nodesets(folder, header, netlist, 16, "100u")
     # A tighter reltol adds time points roughly as its cube root for second-order gear,
     # and Newton iterations on top, so the time-out grows with its square root.
-    oplevels.MINUTES = MINUTES[name] / oplevels.reltol_scale() ** 0.5
+    minutes = MINUTES[name] / spicerun.reltol_scale() ** 0.5
     link_decoder(folder)
-    oplevels.simulate(folder, f"dac_{name}", deck(name, header, netlist, nodesets))
+    spicerun.simulate(folder, f"dac_{name}", deck(name, header, netlist, nodesets), minutes)
     path = folder / "levels.dat"
     if name == "sine":
         time, columns = levels.load(path, ("iavdd", "idvdd"))
@@ -83,7 +83,7 @@ def main(arguments):
         raise SystemExit("usage: transient.py function|step|sine")
     try:
         figures = run(arguments[0])
-    except (oplevels.BenchError, measure.MeasureError, ValueError, KeyError) as error:
+    except (spicerun.BenchError, measure.MeasureError, ValueError, KeyError) as error:
         raise SystemExit(f"error: {arguments[0]}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

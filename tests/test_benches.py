@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import levels  # noqa: E402
 import measure  # noqa: E402
 import oplevels  # noqa: E402
+import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
 LSB = levels.NOMINAL_LSB_A
@@ -173,14 +174,14 @@ def test_main_fails_cleanly_on_a_missing_file(tmp_path):
 # ---------------------------------------------------------------- codes
 @pytest.mark.parametrize("code", [-1, 1024, 2.5])
 def test_codes_outside_the_range_are_refused(code):
-    with pytest.raises(oplevels.BenchError):
-        oplevels.data_bits(code)
+    with pytest.raises(spicerun.BenchError):
+        spicerun.data_bits(code)
     with pytest.raises(ValueError):
         stimulus.include("function", [0, code])
 
 
 def test_q_levels_of_mid_scale():
-    q = oplevels.q_levels(512, 1.0)
+    q = spicerun.q_levels(512, 1.0)
     assert len(q) == 144
     assert q[0:4] == [1.0, 0.0, 0.0, 0.0]          # U1 on P, pair A
     assert q[4 * 16:4 * 16 + 4] == [0.0, 1.0, 0.0, 0.0]  # U17 on N
@@ -188,7 +189,7 @@ def test_q_levels_of_mid_scale():
 
 
 def test_q_levels_of_binary_bits():
-    q = oplevels.q_levels(0b10001, 1.0)
+    q = spicerun.q_levels(0b10001, 1.0)
     assert q[4 * 31] == 1.0 and q[4 * 35] == 1.0 and q[4 * 32] == 0.0
 
 
