@@ -8,13 +8,13 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists netlists-check tables sim test check pending plots tight tight-sine trim-iref clean
+.PHONY: all deps netlists netlists-check gradients tables sim test check pending plots tight tight-sine sine-single crossings trim-iref layout layout-plot clean
 
-all: deps netlists-check rtl
+all: deps netlists-check rtl layout
 
 # ---------------------------------------------------------------- Python packages
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest gdstk
 
 include rtl/rtl.mk
 
@@ -24,6 +24,24 @@ netlists:
 
 netlists-check:
 	$(PYTHON) tools/netlists.py --check
+
+# ---------------------------------------------------------------- array gradients
+# INL of 1 % gradients for the placement in use. Fails on a missed limit or a garbled placement.
+gradients:
+	$(PYTHON) tools/floorplan.py
+
+# ---------------------------------------------------------------- drawn array
+# The kit's PCell is drawn once by KLayout; the array script reads it and prints the VSS drop.
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/cs_unit_nmos.gds
+	$(PYTHON) layout/cs_array.py
+
+build/layout/cs_unit_nmos.gds: layout/unit_pcell.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/unit_pcell.py
+
+layout-plot: layout
+	$${PYTHON_EXE:?needs PYTHON_EXE, a Python with the klayout module} layout/cs_array_plot.py
 
 # ---------------------------------------------------------------- device tables
 tables:
@@ -60,12 +78,39 @@ tight: all
 	$(SIGNOFF) sim signoff/qsdac.toml dac_static trim dac_step dac_function --corner tt --samples 0 \
 	  --at reltol_scale=0.1 --out build/tight
 
-# dac_sine at ten times tighter reltol. It runs about twice as long as in CI, so its
-# configuration raises signoff's patience; everything else is signoff/qsdac.toml.
+# dac_sine at ten times tighter reltol, segments side by side as in CI. Its configuration
+# raises signoff's patience; everything else is signoff/qsdac.toml.
 tight-sine: all
 	@mkdir -p build
 	printf 'include = "signoff/qsdac.toml"\nname = "qsdac"\npatience = 3\n' > build/tight-sine.toml
 	$(SIGNOFF) sim build/tight-sine.toml dac_sine --corner tt --samples 0 --at reltol_scale=0.1 --out build/tight-sine
+
+# The tone as one run of 69 cycles, the reference for the segments of dac_sine. Compare the two
+# with: python3 benches/levels.py compare RUN_FOLDER/levels.dat SEGMENTS_FOLDER
+sine-single: all
+	@mkdir -p build
+	printf 'include = "signoff/qsdac.toml"\nname = "qsdac"\npatience = 3\n\n[[bench]]\nname = "dac_sine_single"\ncommand = "python3 benches/transient.py sine-single"\ncell = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf"]\nminutes = 120\n' > build/sine-single.toml
+	$(SIGNOFF) sim build/sine-single.toml dac_sine_single --corner tt --samples 0 --out build/sine-single
+
+# Each block's shortest bench at the crossings that the specification's ranges allow: slow
+# devices with best-case passives, fast devices with worst-case passives, fast and hot at low
+# supply, slow and hot with best-case passives.
+CROSSINGS       := ss_cold_bcs ff_cold_wcs ff_hot_low ss_hot_bcs
+CROSSING_BENCHES = handoff bias trim dac_static
+
+crossings: all
+	@mkdir -p build/crossings
+	printf '%s\n' 'include = "signoff/qsdac.toml"' 'name = "qsdac"' \
+	  '[[corner]]' 'name = "ss_cold_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = 0' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {dvdd = 1.08}' \
+	  '[[corner]]' 'name = "ff_cold_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = 0' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {dvdd = 1.32}' \
+	  '[[corner]]' 'name = "ff_hot_low"' 'process = "ff"' 'vdd = 1.08' 'temp = 85' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {dvdd = 1.08}' \
+	  '[[corner]]' 'name = "ss_hot_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = 85' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {dvdd = 1.08}' \
+	  > build/crossings.toml
+	@status=0; for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim build/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1 || { echo "crossing $$corner: a bench failed"; status=1; }; \
+	  grep -E "^ *[a-z_]+ = " build/crossings/$$corner.log | sed "s/^/$$corner /"; \
+	done; exit $$status
 
 # Trim procedure with the reference current 12 % high and 10 % low.
 trim-iref: all

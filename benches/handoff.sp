@@ -58,7 +58,8 @@ Xunit29 src vbn 0 0 sg13_lv_nmos w=1.2u l=2.5u
 Xunit30 src vbn 0 0 sg13_lv_nmos w=1.2u l=2.5u
 Xunit31 src vbn 0 0 sg13_lv_nmos w=1.2u l=2.5u
 Xunit32 src vbn 0 0 sg13_lv_nmos w=1.2u l=2.5u
-Xdrain_track src 0 cparasitic c=20f
+* The drawn array's budget for a unary drain net's wiring (row drain_excess of cs_array)
+Xdrain_track src 0 cparasitic c=100f
 
 * ----------------------------------------------------------- cell and drivers
 Xcell  src vcas gap gan gbp gbn ioutp ioutn 0 dac_cell units=32

@@ -5,10 +5,11 @@
 """Reads the load currents that a transient bench wrote and prints its figures.
 
     python3 benches/levels.py function|step|sine [FILE]
-    python3 benches/levels.py compare FILE FILE     two runs of dac_sine, period by period
+    python3 benches/levels.py compare RUN RUN       two runs of dac_sine, period by period
 
 FILE defaults to levels.dat in $SIGNOFF_DIR. The file holds wrdata pairs of time and
-i(vsensep), i(vsensen), and for the sine also i(vavdd), i(vdvdd).
+i(vsensep), i(vsensen), and for the sine also i(vavdd), i(vdvdd). A sine RUN is one such file or
+a run folder of segments.
 """
 
 import os
@@ -103,52 +104,103 @@ def period_means(time, signal, first, count):
     return np.array(means)
 
 
-def sine_figures(time, columns, vdd, dvdd, codes=None):
-    """Figures of the tone that follows the lead-in sample."""
+def tone_part(time, columns, count, vdd, dvdd):
+    """Period means of the count tone samples that follow the lead-in, and the supply energy (J)
+    and time (ns) over them."""
+    means = period_means(time, differential(columns), 1, count)
+    start, stop = stimulus.output_edge(1), stimulus.output_edge(1 + count)
+    inside = (time >= start) & (time <= stop)
+    supply = -(columns["iavdd"] * vdd + columns["idvdd"] * dvdd)
+    duration = time[inside][-1] - time[inside][0]
+    return means, np.trapezoid(supply[inside], time[inside]) * 1e-9, duration
+
+
+def part_length(time, first, count):
+    """Tone samples in a record that starts at sample first and ends after its last whole period."""
+    return min(count - first, int((time[-1] - stimulus.output_edge(1)) // stimulus.PERIOD_NS))
+
+
+def joined_record(parts, count):
+    """The tone's period means from parts (first sample, means), which must cover it once."""
+    record = np.full(count, np.nan)
+    for first, means in parts:
+        if first < 0 or first + len(means) > count or np.any(np.isfinite(record[first:first + len(means)])):
+            raise measure.MeasureError(f"part at sample {first} overlaps another or leaves the tone")
+        record[first:first + len(means)] = means
+    if not np.all(np.isfinite(record)):
+        raise measure.MeasureError(f"samples {np.flatnonzero(~np.isfinite(record)).tolist()} of the tone have no record")
+    return record
+
+
+def sine_figures(parts, vdd, dvdd, codes=None):
+    """Figures of the tone from parts (first sample, time, columns), each a record whose first
+    period is a lead-in sample and whose tone samples follow."""
     codes = stimulus.sine() if codes is None else codes
-    record = period_means(time, differential(columns), 1, len(codes))
+    pieces, energy, duration = [], 0.0, 0.0
+    for first, time, columns in parts:
+        means, part_energy, part_duration = tone_part(time, columns, part_length(time, first, len(codes)), vdd, dvdd)
+        pieces.append((first, means))
+        energy, duration = energy + part_energy, duration + part_duration
+    record = joined_record(pieces, len(codes))
     result = measure.sfdr_dbc(record)
     if result.fundamental_bin != stimulus.SINE_CYCLES:
         raise measure.MeasureError(f"the tone sits in bin {result.fundamental_bin}, not {stimulus.SINE_CYCLES}")
-    start, stop = stimulus.output_edge(1), stimulus.output_edge(1 + len(codes))
-    inside = (time >= start) & (time <= stop)
-    supply = -(columns["iavdd"] * vdd + columns["idvdd"] * dvdd)
-    power = np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    error = measure.error_spurs(record, codes)
     return {
         "sfdr_dbc": result.dbc,
         "spur_bin": result.spur_bin,
         "ideal_sfdr_dbc": measure.sfdr_dbc(np.asarray(codes, dtype=float)).dbc,
-        "power_mw": power * 1e3,
+        "error_spur_dbc": error.spur_dbc,
+        "error_spur_bin": error.spur_bin,
+        "image_dbc": error.image_dbc,
+        "power_mw": energy / (duration * 1e-9) * 1e3,
     }
 
 
 # ---------------------------------------------------------------- two runs of one tone
-def compare_sines(first, second, codes=None):
+def compare_sines(first, second):
     """Largest difference between the period means of two records of the sine, and their SFDR."""
-    codes = stimulus.sine() if codes is None else codes
-    means = [period_means(time, signal, 1, len(codes)) for time, signal in (first, second)]
-    sfdr = [measure.sfdr_dbc(record).dbc for record in means]
+    sfdr = [measure.sfdr_dbc(record).dbc for record in (first, second)]
     return {
-        "mean_difference_lsb": float(np.max(np.abs(means[0] - means[1])) / NOMINAL_LSB_A),
+        "mean_difference_lsb": float(np.max(np.abs(first - second)) / NOMINAL_LSB_A),
         "sfdr_first_dbc": sfdr[0],
         "sfdr_second_dbc": sfdr[1],
         "sfdr_difference_db": abs(sfdr[0] - sfdr[1]),
     }
 
 
+def run_parts(path):
+    """Records of one dac_sine run: a folder of segments (segment*/levels.dat) or one levels.dat."""
+    path = Path(path)
+    if path.is_dir():
+        files = sorted(path.glob("segment*/levels.dat"), key=lambda name: int(name.parent.name[7:]))
+        if not files:
+            raise measure.MeasureError(f"{path} holds no segment*/levels.dat")
+        starts = [first for first, _ in stimulus.SINE_SEGMENTS]
+        if len(files) != len(starts):
+            raise measure.MeasureError(f"{path} holds {len(files)} segments, not {len(starts)}")
+        return [(first, *load(name, ("iavdd", "idvdd"))) for first, name in zip(starts, files)]
+    return [(0, *load(path, ("iavdd", "idvdd")))]
+
+
+def tone_record(parts, codes=None):
+    codes = stimulus.sine() if codes is None else codes
+    pieces = [(first, period_means(time, differential(columns), 1, part_length(time, first, len(codes))))
+              for first, time, columns in parts]
+    return joined_record(pieces, len(codes))
+
+
 # ---------------------------------------------------------------- command
 def main(arguments):
     if not arguments or arguments[0] not in ("function", "step", "sine", "compare") or (arguments[0] == "compare") != (len(arguments) == 3):
-        raise SystemExit("usage: levels.py function|step|sine [FILE] | compare FILE FILE")
+        raise SystemExit("usage: levels.py function|step|sine [FILE] | compare RUN RUN")
     kind = arguments[0]
     path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "levels.dat")
     try:
         if kind == "compare":
-            records = [load(name, ("iavdd", "idvdd")) for name in arguments[1:]]
-            figures = compare_sines(*[(time, differential(columns)) for time, columns in records])
+            figures = compare_sines(*[tone_record(run_parts(name)) for name in arguments[1:]])
         elif kind == "sine":
-            time, columns = load(path, ("iavdd", "idvdd"))
-            figures = sine_figures(time, columns, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
+            figures = sine_figures(run_parts(path), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
         else:
             time, columns = load(path)
             figures = (function_figures if kind == "function" else step_figures)(time, differential(columns))

@@ -153,6 +153,55 @@ def sfdr_dbc(samples):
     return Sfdr(20 * math.log10(amplitude[fundamental] / others[spur]), fundamental, spur)
 
 
+@dataclass
+class ErrorSpurs:
+    spur_dbc: float
+    spur_bin: int
+    image_dbc: float
+    image_bin: int
+
+
+def _amplitudes(record):
+    amplitude = np.abs(np.fft.rfft(record)) / record.size
+    amplitude[1:(record.size + 1) // 2] *= 2
+    return amplitude
+
+
+def _dbc(amplitude, carrier):
+    return 20 * math.log10(amplitude / carrier) if amplitude > 0 else -math.inf
+
+
+def error_spurs(samples, codes):
+    """Spurs of the circuit's own error in dBc of the tone: the record less the gain and offset line
+    through the ideal codes that fits it best.
+
+    A record near its quantisation floor hides the circuit behind the codes' own spurs, which this
+    removes. The image bin lies at fs/2 - fin, where an error that alternates between pair A and
+    pair B lands.
+    """
+    record = np.asarray(samples, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if record.ndim != 1 or record.shape != codes.shape or record.size < 8:
+        raise MeasureError("error_spurs needs a record and its codes of one equal length, at least 8")
+    if not np.all(np.isfinite(record)):
+        raise MeasureError("error record holds nan or inf")
+    line = np.vstack([np.ones(codes.size), codes]).T
+    coefficients, *_ = np.linalg.lstsq(line, record, rcond=None)
+    error = record - line @ coefficients
+
+    carrier = _amplitudes(record)
+    carrier[0] = 0.0
+    fundamental = int(np.argmax(carrier))
+    if carrier[fundamental] == 0.0:
+        raise MeasureError("error_spurs record has no signal above DC")
+    spectrum = _amplitudes(error)
+    spectrum[0] = spectrum[fundamental] = 0.0
+    spur = int(np.argmax(spectrum))
+    image = record.size // 2 - fundamental
+    return ErrorSpurs(_dbc(spectrum[spur], carrier[fundamental]), spur,
+                      _dbc(spectrum[image], carrier[fundamental]), image)
+
+
 def ideal_codes(n=64, cycles=7, bits=BITS, phase=IDEAL_PHASE):
     """Ideal codes of a 0 dBFS coherent sine, rounded half up, mid-scale (2^bits - 1) / 2."""
     if n < 2 or cycles < 1 or bits < 1:

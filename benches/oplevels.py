@@ -11,7 +11,16 @@ Run by signoff as command benches: the corner and sample come from $SIGNOFF_HEAD
 from $SIGNOFF_NETLIST, and the work is done in $SIGNOFF_DIR. The trim deck at 27 C and 1.2 V is
 written here from the corner's header, with only its temperature and supplies replaced.
 
-The shared deck, the seed solution and the run itself are in spicerun.py.
+The code points are .dc sweeps of the index source VINDEX (see spicerun.py), so each point
+starts from the solution of the one before. A sweep starts from nodesets, and it reaches every
+later code through a held point, at which the drivers are moved to the new code while the other
+nodes are kept at their nodeset values, and then solves that code free. Every switch gate is
+checked against its code at every point, held or free, before a level is used.
+
+dac_static solves the held-out codes first and the codes of the linearity second, each sweep from
+the seed's nodesets, so that a state jump carried along one sweep shows as a superposition error.
+trim solves code 1023 at 27 C and 1.2 V from scratch, then the untrimmed and trimmed points at the
+corner in one sweep from the nodesets of that first solution.
 """
 
 import re
@@ -37,6 +46,7 @@ FULL_SCALE_A = 4e-3
 NOMINAL_TEMP = 27
 NOMINAL_SUPPLY = 1.2
 MINUTES = 25
+RESTARTS = 4
 
 BenchError = spicerun.BenchError
 
@@ -51,38 +61,162 @@ def nominal_header(text):
     return text
 
 
-def point_control(code, previous, dvdd, name="levels.dat"):
-    """Control lines that move the Q sources from the previous code to this one and solve."""
+def sweep_points(sweeps):
+    """The index table of a session: (code, trim code, hold) at every index, and each sweep's range.
+
+    sweeps is a list of sweeps, each a list of (code, trim code) points. The first point of a sweep
+    starts from the nodesets, and every later one is reached through a held point of its own.
+    """
+    points, ranges = [], []
+    for sweep in sweeps:
+        if not sweep:
+            raise BenchError("an empty sweep")
+        first = len(points)
+        for number, (code, trim_code) in enumerate(sweep):
+            if number:
+                points.append((code, trim_code, 1))
+            points.append((code, trim_code, 0))
+        ranges.append((first, len(points) - 1))
+    return points, ranges
+
+
+def sweep_control(name, ranges):
+    """One .dc continuation for each range of indices, all written to one table."""
+    trims = " ".join(f"v(trim{bit})" for bit in range(5))
     lines = []
-    if previous is not None:
-        for index, (old, new) in enumerate(zip(spicerun.q_levels(previous, dvdd), spicerun.q_levels(code, dvdd))):
-            if old != new:
-                lines.append(f"alter vq{index} dc={new:g}")
-    lines += ["op", f"let code_value = {code}",
-              f"wrdata {name} code_value i(vsensep) i(vsensen) v(dvdd) GATES"]
+    for first, last in ranges:
+        lines += [f"dc VINDEX {first} {last} 1",
+                  f"wrdata {name}.dat v(code) v(trimcode) v(hold) i(vsensep) i(vsensen) v(avdd) v(dvdd) {trims} GATES"]
     return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- runs
-def solve(folder, name, header, netlist, codes, trim_code, iref, dvdd, nodesets):
-    """Levels of the codes in one session. Returns {code: (ioutp, ioutn, gates)}."""
-    steps, previous = [], None
-    for code in codes:
-        steps.append(point_control(code, previous, dvdd, f"{name}.dat"))
-        previous = code
-    spicerun.simulate(folder, name, spicerun.op_deck(header, netlist, codes[0], trim_code, iref, "\n".join(steps), nodesets),
-                      MINUTES)
-    columns = ["code", "ioutp", "ioutn", "dvdd", *netlists.gate_names()]
-    table = measure.read_columns(folder / f"{name}.dat", columns)
-    found = {}
-    for row in range(len(table["code"])):
-        code = int(round(table["code"][row]))
-        gates = [table[gate][row] for gate in netlists.gate_names()]
-        check_gates(code, gates, table["dvdd"][row])
-        found[code] = (table["ioutp"][row], table["ioutn"][row])
-    if sorted(found) != sorted(set(codes)):
-        raise BenchError(f"{name}: levels written for {sorted(found)}, asked for {sorted(set(codes))}")
+def solve(folder, name, header, netlist, sweeps, iref, nodesets, extra="", raw=False):
+    """Levels of the sweeps in one session, as (ioutp, ioutn) arrays of their points in order.
+
+    With raw, the last point's node voltages are written to <name>.raw as well. A sweep that
+    ngspice cannot carry on (at ss_hot and on the drawn array a free point after a held one has
+    been seen to end in a failed transient operating point) is started again at the code that
+    failed, which is then solved from the nodesets like the first point of any sweep. A code
+    that fails as the first point of a sweep, or more restarts than RESTARTS, are solved as single
+    operating points from the nodesets, as the bench did before it had continuations.
+    """
+    levels = {}
+    pending = [list(enumerate(sweep, start=sum(map(len, sweeps[:number])))) for number, sweep in enumerate(sweeps)]
+    for attempt in range(RESTARTS + 1):
+        session = f"{name}_{attempt}" if attempt else name
+        try:
+            ioutp, ioutn = run_sweeps(folder, session, header, netlist, [[point for _, point in sweep] for sweep in pending],
+                                      iref, nodesets, extra, raw)
+            rows, found = list(zip(ioutp, ioutn)), []
+            for sweep in pending:
+                found, rows = found + [rows[:len(sweep)]], rows[len(sweep):]
+            failed = None
+        except BenchError as error:
+            if "ngspice failed" not in str(error) or not nodesets or not (folder / f"{session}.dat").exists():
+                raise
+            found, failed = partial_sweeps(folder / f"{session}.dat", pending), error
+        for sweep, rows in zip(pending, found):
+            levels |= {place: level for (place, _), level in zip(sweep, rows)}
+        if failed is None:
+            break
+        stuck = any(not rows for sweep, rows in zip(pending, found) if len(rows) < len(sweep))
+        pending = [sweep[len(rows):] for sweep, rows in zip(pending, found) if len(rows) < len(sweep)]
+        print(f"note: {session}: a continuation stopped ({failed}); starting again at codes "
+              f"{[sweep[0][1][0] for sweep in pending]}", file=sys.stderr)
+        if stuck or attempt == RESTARTS:
+            single = [point for sweep in pending for point in sweep]
+            found = run_points(folder, f"{name}_points", header, netlist, [point for _, point in single], iref,
+                               nodesets, extra, raw)
+            levels |= {place: level for (place, _), level in zip(single, zip(*found))}
+            break
+    count = sum(map(len, sweeps))
+    if sorted(levels) != list(range(count)):
+        raise BenchError(f"{name}: levels of points {sorted(set(range(count)) - set(levels))} are missing")
+    ioutp, ioutn = (np.array(values) for values in zip(*(levels[place] for place in range(count))))
+    return ioutp, ioutn
+
+
+def partial_sweeps(path, pending):
+    """Levels of the points that a session solved before ngspice stopped, for each sweep.
+
+    Every sweep writes its rows, whole or cut short, before the next sweep starts. A row is
+    taken only where it matches its index, code, trim code and hold flag, and its gates check.
+    """
+    points, ranges = sweep_points([[point for _, point in sweep] for sweep in pending])
+    table = read_table(path)
+    found = [[] for _ in pending]
+    for row, index in enumerate(table["x"]):
+        index = int(round(index))
+        if abs(table["x"][row] - index) > 1e-9 or not 0 <= index < len(points):
+            raise BenchError(f"{path.name}: row {row} at index {table['x'][row]:g}, outside the sweeps")
+        check_row(path, table, row, points[index], index)
+        number = next(number for number, (first, last) in enumerate(ranges) if first <= index <= last)
+        if not points[index][2]:
+            found[number].append((table["ioutp"][row], table["ioutn"][row]))
     return found
+
+
+def run_points(folder, name, header, netlist, points, iref, nodesets, extra, raw):
+    table = folder / f"{name}.dat"
+    table.unlink(missing_ok=True)
+    trims = " ".join(f"v(trim{bit})" for bit in range(5))
+    steps = []
+    for code, trim_code in points:
+        steps += [f"alter vcode dc={code}", f"alter vtrimcode dc={trim_code}", "op",
+                  f"wrdata {name}.dat v(code) v(trimcode) v(hold) i(vsensep) i(vsensen) v(avdd) v(dvdd) {trims} GATES"]
+    if raw:
+        steps.append(f"set filetype=ascii\nwrite {name}.raw all")
+    code, trim_code = points[0]
+    deck = spicerun.op_deck(header, netlist, code, trim_code, iref, "\n".join(steps), nodesets, extra, points=True)
+    spicerun.simulate(folder, name, deck, MINUTES)
+    if raw:
+        (folder / f"{name}.raw").replace(folder / f"{name[:-len('_points')]}.raw")
+    return read_sweep(table, [(code, trim_code, 0) for code, trim_code in points], indexed=False)
+
+
+def run_sweeps(folder, name, header, netlist, sweeps, iref, nodesets, extra, raw):
+    points, ranges = sweep_points(sweeps)
+    codes, trims, holds = (list(column) for column in zip(*points))
+    table = folder / f"{name}.dat"
+    table.unlink(missing_ok=True)
+    control = sweep_control(name, ranges) + (f"\nset filetype=ascii\nwrite {name}.raw all" if raw else "")
+    deck = spicerun.op_deck(header, netlist, codes, trims, iref, control, nodesets, extra, holds)
+    spicerun.simulate(folder, name, deck, MINUTES)
+    return read_sweep(table, points)
+
+
+def read_table(path):
+    columns = ["code", "trim", "hold", "ioutp", "ioutn", "avdd", "dvdd", *(f"trim{bit}" for bit in range(5)),
+               *netlists.gate_names()]
+    return measure.read_columns(path, columns)
+
+
+def check_row(path, table, row, point, index):
+    code, trim_code, hold = point
+    solved = (table["code"][row], table["trim"][row], table["hold"][row])
+    if max(abs(value - wanted) for value, wanted in zip(solved, point)) > 1e-6:
+        raise BenchError(f"{path.name}: index {index} ran code, trim code and hold "
+                         f"{' '.join(f'{value:g}' for value in solved)}, expected {code} {trim_code} {hold}")
+    check_gates(code, [table[gate][row] for gate in netlists.gate_names()], table["dvdd"][row])
+    check_trim(code, trim_code, [table[f"trim{bit}"][row] for bit in range(5)], table["avdd"][row])
+
+
+def read_sweep(path, points, indexed=True):
+    """Levels at the free points of a sweep table, once every row matches its index and code.
+
+    Every switch gate and trim pin is checked at every row, held or free. A table of single
+    operating points has no index, only a row for each point.
+    """
+    table = read_table(path)
+    if len(table["x"]) != len(points) or (indexed and not np.array_equal(table["x"], np.arange(len(points)))):
+        raise BenchError(f"{path.name}: indices {table['x'].tolist()}, expected 0 to {len(points) - 1}")
+    free = []
+    for row, point in enumerate(points):
+        check_row(path, table, row, point, row)
+        if not point[2]:
+            free.append(row)
+    return table["ioutp"][free], table["ioutn"][free]
 
 
 def check_gates(code, gates, dvdd):
@@ -95,16 +229,26 @@ def check_gates(code, gates, dvdd):
         raise BenchError(f"code {code}: switch gates off their rail: {', '.join(wrong[:6])}")
 
 
+def check_trim(code, trim_code, pins, vdd):
+    wrong = [f"TRIM{bit} {value:.3f} V" for bit, value in enumerate(pins)
+             if abs(value - vdd * (trim_code >> bit & 1)) > GATE_RAIL_FRACTION * vdd]
+    if wrong:
+        raise BenchError(f"code {code}: trim code {trim_code} not on the trim pins: {', '.join(wrong)}")
+
+
 # ---------------------------------------------------------------- benches
 def static_bench(iref=None, trim_code=16):
     iref = iref or spicerun.reference_current()
-    folder, header, netlist, dvdd = spicerun.environment()
-    codes = measure.required_codes() + HELD_OUT
+    folder, header, netlist, _ = spicerun.environment()
+    required = measure.required_codes()
     nodesets = spicerun.seed_nodesets(folder, header, netlist, trim_code, iref)
-    found = solve(folder, "static", header, netlist, codes, trim_code, iref, dvdd, nodesets)
-    differential = {code: ioutp - ioutn for code, (ioutp, ioutn) in found.items()}
-    linearity = measure.static_linearity({code: differential[code] for code in measure.required_codes()})
-    held = {code: differential[code] for code in HELD_OUT}
+    sweeps = [[(code, trim_code) for code in codes] for codes in (HELD_OUT, required)]
+    ioutp, ioutn = solve(folder, "static", header, netlist, sweeps, iref, nodesets)
+    count = len(HELD_OUT)
+    held = dict(zip(HELD_OUT, (ioutp - ioutn)[:count]))
+    differential = dict(zip(required, (ioutp - ioutn)[count:]))
+    full_scale = dict(zip(required, ioutp[count:]))
+    linearity = measure.static_linearity(differential)
     unary = np.array([differential[32 * t] - differential[32 * (t - 1)] for t in range(1, netlists.UNARY + 1)])
     return {
         "dnl_lsb": linearity.dnl_max,
@@ -112,26 +256,25 @@ def static_bench(iref=None, trim_code=16):
         "superposition_lsb": measure.superposition_error(linearity, held),
         "unary_sigma_pct": 100 * float(np.std(unary, ddof=1) / np.mean(unary)),
         "lsb_ua": linearity.lsb * 1e6,
-        "full_scale_ma": found[1023][0] * 1e3,
+        "full_scale_ma": full_scale[1023] * 1e3,
     }
 
 
 def trim_bench(iref=None):
     iref = iref or spicerun.reference_current()
-    folder, header, netlist, dvdd = spicerun.environment()
-    nominal = solve(folder, "nominal", nominal_header(header), netlist, [1023], trim_procedure.NOMINAL_CODE, iref,
-                    NOMINAL_SUPPLY, "")
-    measured_ma = nominal[1023][0] * 1e3
+    folder, header, netlist, _ = spicerun.environment()
+    untrimmed = trim_procedure.NOMINAL_CODE
+    nominal, _ = solve(folder, "nominal", nominal_header(header), netlist, [[(1023, untrimmed)]], iref, "", raw=True)
+    measured_ma = nominal[0] * 1e3
     code = trim_procedure.trim_code(measured_ma / trim_procedure.NOMINAL_FULL_SCALE_MA - 1)
-    corner = {}
-    for name, trim_code in (("untrimmed", trim_procedure.NOMINAL_CODE), ("trimmed", code)):
-        corner[name] = solve(folder, name, header, netlist, [1023], trim_code, iref, dvdd, "")[1023][0]
+    nodesets = spicerun.raw_nodesets(folder / "nominal.raw")
+    corner, _ = solve(folder, "corner", header, netlist, [[(1023, untrimmed), (1023, code)]], iref, nodesets)
     return {
         "trim_code": code,
         "fs_nominal_ma": measured_ma,
-        "fs_error_pct": 100 * abs(corner["trimmed"] / FULL_SCALE_A - 1),
-        "fs_untrimmed_pct": 100 * (corner["untrimmed"] / FULL_SCALE_A - 1),
-        "fs_trimmed_ma": corner["trimmed"] * 1e3,
+        "fs_error_pct": 100 * abs(corner[1] / FULL_SCALE_A - 1),
+        "fs_untrimmed_pct": 100 * (corner[0] / FULL_SCALE_A - 1),
+        "fs_trimmed_ma": corner[1] * 1e3,
     }
 
 

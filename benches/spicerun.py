@@ -9,6 +9,13 @@ output latch passes it. Each master latch node is tied through 1 kohm to the Q s
 level, which sets the state without .nodeset (ngspice drops nodesets when it falls back to gmin
 stepping). At the solution those resistors carry no current.
 
+A deck solves one code or a continuation. Node CODE carries the code in volts, and the Q sources
+of static_drive.inc follow it. In a continuation VINDEX is swept by .dc over 0, 1, 2, ... and
+tables of the index set CODE, TRIMCODE and HOLD, so each point starts from the solution of the one
+before. Every new analysis in an ngspice session starts from zero and the nodesets again, and
+within a .dc sweep only its first point does. itl2 is raised to the 100 iterations of itl1, since
+that first point needs as many as an op started from the nodesets.
+
 gmin is set to 1e-15. ngspice ends gmin stepping with gmin on every node, and 1e-12 S at the gates
 of 1,160 unit sources draws 0.7 nA through the VBN filter resistor at 85 C, which moved VBN by
 69 uV and the full scale by 0.05 % whenever one point fell back to gmin stepping.
@@ -28,6 +35,7 @@ import netlists  # noqa: E402
 
 RELTOL = 1e-6
 SEED_CODE = 512
+SOURCE_SET = ("q", "xdut.ga", "xdut.gb", "code", "index", "hold", "trim", "ts")
 
 
 class BenchError(Exception):
@@ -95,8 +103,114 @@ def force_resistors():
     return "\n".join(lines)
 
 
-def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra=""):
+def index_table(node, values):
+    """B source that sets node to values[i] at index i of VINDEX."""
+    values = list(values)
+    if not values:
+        raise BenchError(f"an empty table for {node}")
+    points = list(enumerate(values)) + ([(1, values[0])] if len(values) == 1 else [])
+    pairs = [f"{index}, {value:g}" for index, value in points]
+    lines = [f"B{node} {node} 0 V = pwl(v(INDEX),"]
+    for start in range(0, len(pairs), 8):
+        last = start + 8 >= len(pairs)
+        lines.append("+ " + ", ".join(pairs[start:start + 8]) + (")" if last else ","))
+    return lines
+
+
+def trim_drive(trim_codes):
+    """The fixture's trim sources at 0 V, and each pin's level as a current into its 1 kohm.
+
+    The current v/1k into a pin behind 1 kohm to 0 V is the Norton form of the fixture's own
+    source v behind 1 kohm, so the pin sees exactly the same drive.
+    """
+    fixture = (HERE / "fixture.inc").read_text()
+    for bit in range(5):
+        if not re.search(rf"(?m)^RTRIM{bit}\s+TS{bit}\s+TRIM{bit}\s+1k\s*$", fixture):
+            raise BenchError(f"fixture.inc no longer drives TRIM{bit} through 1 kohm from TS{bit}")
+    lines = [".param trim_code=0", *index_table("TRIMCODE", trim_codes)]
+    for bit in range(5):
+        level = f"(floor((v(TRIMCODE) + 0.5)/{1 << bit}) - 2*floor((v(TRIMCODE) + 0.5)/{2 << bit}) > 0.5 ? 1 : 0)"
+        lines.append(f"BTRIM{bit} 0 TRIM{bit} I = v(AVDD)*{level}/1k")
+    return lines
+
+
+def hold_sources(nodesets):
+    """Currents that hold the circuit while HOLD is 1, and vanish exactly while it is 0.
+
+    Newton iteration from the last point does not survive a switch that changes state: the driver
+    chain flips rail to rail within one step and throws the tails and outputs far off, into a
+    singular matrix and gmin stepping. A held point therefore moves each pair-A driver chain and
+    each trim inverter to its new state and keeps every other node of the nodesets at its value,
+    and the free point after it starts from there.
+    """
+    targets = {}
+    for k, (name, _) in enumerate(netlists.CELLS):
+        ap, an = f"v(QS{4 * k})", f"v(QS{4 * k + 1})"
+        driver = f"xdut.xdrva_{name}"
+        targets |= {f"{driver}.mp": ap, f"{driver}.mpb": an, f"{driver}.p_slave": ap, f"{driver}.p_drive": an,
+                    f"xdut.gap_{name}": ap, f"{driver}.mn": an, f"{driver}.mnb": ap, f"{driver}.n_slave": an,
+                    f"{driver}.n_drive": ap, f"xdut.gan_{name}": an}
+    targets |= {f"xdut.xtrim.tb{bit}": f"(v(AVDD) - v(TRIM{bit}))" for bit in range(5)}
+    lines = ["* held points: drivers and trim inverters at the new code"]
+    for node, target in targets.items():
+        lines.append(f"BH_{node.replace('.', '_')} {node} 0 I = v(HOLD)*(v({node}) - {target})")
+    held = re.findall(r"(?m)^\.nodeset v\((\S+)\)=(\S+)$", nodesets)
+    if not held:
+        raise BenchError("a sweep with held points needs nodesets")
+    moved = {node.lower() for node in targets}
+    lines.append("* held points: every other node of the nodesets at its value")
+    for k, (node, value) in enumerate(held):
+        if node.lower() not in moved:
+            lines.append(f"BH{k} {node} 0 I = v(HOLD)*(v({node}) - {value})")
+    return lines
+
+
+def code_drive(code, trim_code, hold, nodesets):
+    """Sources of CODE, TRIMCODE and HOLD: fixed values, or tables of the swept index.
+
+    A fixed code is a B source, which source stepping and the transient operating point do not
+    ramp: a ramped CODE would walk the Q sources through every code below it.
+    """
+    if isinstance(code, int) and isinstance(trim_code, int) and hold is None:
+        return [f"BCODE CODE 0 V = {code}", f".param trim_code={trim_code}", f"BTRIMCODE TRIMCODE 0 V = {trim_code}"]
+    codes = [code] if isinstance(code, int) else list(code)
+    trims = [trim_code] * len(codes) if isinstance(trim_code, int) else list(trim_code)
+    holds = [0] * len(codes) if hold is None else list(hold)
+    if not len(codes) == len(trims) == len(holds):
+        raise BenchError(f"{len(codes)} codes, {len(trims)} trim codes and {len(holds)} hold flags in one sweep")
+    for value in codes:
+        data_bits(value)
+    if any(not isinstance(value, int) or not 0 <= value <= 31 for value in trims):
+        raise BenchError(f"trim codes {trims} outside 0..31")
+    if any(value not in (0, 1) for value in holds):
+        raise BenchError(f"hold flags {holds} other than 0 and 1")
+    lines = ["VINDEX INDEX 0 0", *index_table("CODE", codes), *index_table("HOLD", holds)]
+    if len(set(trims)) == 1:
+        lines += [f".param trim_code={trims[0]}", f"BTRIMCODE TRIMCODE 0 V = {trims[0]}"]
+    else:
+        lines += trim_drive(trims)
+    if any(holds):
+        lines += hold_sources(nodesets)
+    return lines
+
+
+def point_drive(code, trim_code):
+    """Sources of CODE, TRIMCODE and HOLD for operating points one at a time, moved by alter.
+
+    The trim pins are driven as in a sweep, from node TRIMCODE, so that alter can move them.
+    """
+    data_bits(code)
+    pins = [line for line in trim_drive([trim_code]) if re.match(r"BTRIM\d ", line)]
+    return [f"VCODE CODE 0 dc {code}", "VHOLD HOLD 0 0", ".param trim_code=0", f"VTRIMCODE TRIMCODE 0 dc {trim_code}", *pins]
+
+
+def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra="", hold=None, points=False):
+    """An operating-point deck at one code, or a sweep when code, trim_code or hold is a list of points.
+
+    With points, the code and trim code are sources that alter moves between single operating points.
+    """
     gates = " ".join(f"v(xdut.{gate})" for gate in netlists.gate_names())
+    drive = point_drive(code, trim_code) if points else code_drive(code, trim_code, hold, nodesets)
     return "\n".join([
         "qsdac operating points",
         header,
@@ -104,13 +218,14 @@ def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra=
         f'.include "{ROOT}/spice/qsdac.spice"',
         f'.include "{HERE}/fixture.inc"',
         f'.include "{HERE}/static_drive.inc"',
-        f".param code={code} trim_code={trim_code} iref={iref}",
+        *drive,
+        f".param iref={iref}",
         "VCLK CLKS 0 0",
         "RCLK CLKS CLK 50",
         force_resistors(),
         extra,
         nodesets,
-        f".options reltol={RELTOL * reltol_scale():.0e} klu gmin=1e-15",
+        f".options reltol={RELTOL * reltol_scale():.0e} klu gmin=1e-15 itl2=100",
         ".control",
         "set wr_singlescale",
         "set appendwrite",
@@ -167,20 +282,25 @@ def read_raw(path):
     return {row[1]: float(value) for row, value in zip(rows, last)}
 
 
-def seed_nodesets(folder, header, netlist, trim_code, iref, minutes=25):
-    """Solve code 512 from scratch and turn its node voltages into nodesets.
+def raw_nodesets(path):
+    """Nodesets from the node voltages of the last point of a raw file.
 
-    Latch and Q nodes are left out, so that a deck at another code sets them itself.
+    Latch, Q and gate nodes are left out, so that a deck at another code sets them itself, and so
+    are the nodes that sources set and the scale of a .dc sweep (v(v-sweep)).
     """
-    control = "op\nset filetype=ascii\nwrite seed.raw all"
-    simulate(folder, "seed", op_deck(header, netlist, SEED_CODE, trim_code, iref, control), minutes)
-    voltages = read_raw(folder / "seed.raw")
     lines = []
-    for name, value in voltages.items():
+    for name, value in read_raw(path).items():
         node = name[2:-1] if name.startswith("v(") else ""
-        if not node or "#" in node or ".xdrv" in node or node.startswith(("q", "xdut.ga", "xdut.gb")):
+        if not node or "#" in node or ".xdrv" in node or node.startswith(SOURCE_SET) or node.endswith("-sweep"):
             continue
         lines.append(f".nodeset v({node})={value:.6g}")
     if len(lines) < 50:
-        raise BenchError("the seed operating point gave too few nodes")
+        raise BenchError(f"{path.name} gave too few nodes for nodesets")
     return "\n".join(lines)
+
+
+def seed_nodesets(folder, header, netlist, trim_code, iref, minutes=25):
+    """Solve code 512 from scratch and turn its node voltages into nodesets."""
+    control = "op\nset filetype=ascii\nwrite seed.raw all"
+    simulate(folder, "seed", op_deck(header, netlist, SEED_CODE, trim_code, iref, control), minutes)
+    return raw_nodesets(folder / "seed.raw")

@@ -43,6 +43,25 @@ def sine_sequence():
     return [codes[-1]] + codes
 
 
+# dac_sine plays the tone in segments side by side. A segment starts at an even sample, so that
+# its first tone sample lands on pair B as in the whole record, and is led in by the sample before it.
+SINE_SEGMENTS = [(0, 12), (12, 12), (24, 10), (34, 10), (44, 10), (54, 10)]
+
+
+def segment_sequence(first, count):
+    codes = sine()
+    if first % 2 or count < 1 or not 0 <= first < first + count <= len(codes):
+        raise ValueError(f"segment ({first}, {count}) must start at an even sample inside the tone")
+    return [codes[first - 1]] + codes[first:first + count]
+
+
+def check_segments(segments, count=SINE_SAMPLES):
+    """The segments must cover the tone once, in order."""
+    covered = [sample for first, length in segments for sample in range(first, first + length)]
+    if covered != list(range(count)):
+        raise ValueError(f"segments {segments} do not cover samples 0 to {count - 1} once in order")
+
+
 SEQUENCES = {"function": FUNCTION, "step": STEP, "sine": sine_sequence()}
 
 

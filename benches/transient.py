@@ -4,16 +4,21 @@
 # ---------------------------------------------------------------------------
 """Runs dac_function, dac_step or dac_sine at one corner and sample, and prints its figures.
 
-    python3 benches/transient.py function|step|sine
+    python3 benches/transient.py function|step|sine|sine-single
 
 The deck is benches/dac_<name>.sp, run with the corner's header and cells. Its first operating
 point starts from nodesets that a solve of the same circuit at code 512 gives (see spicerun.py),
 because ngspice otherwise falls back to gmin stepping, which takes minutes on the whole circuit.
+
+sine plays the tone as the segments of stimulus.SINE_SEGMENTS side by side, each in a folder of
+its own with one ngspice thread, and joins their period means. sine-single plays the whole
+record in one run, as a recorded reference for the segments.
 """
 
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -22,21 +27,25 @@ sys.path.insert(0, str(HERE))
 import levels  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+import stimulus  # noqa: E402
 
-MINUTES = {"function": 50, "step": 50, "sine": 110}
+MINUTES = {"function": 50, "step": 50, "sine": 25, "sine-single": 110}
 
 
-def expanded(path):
+def expanded(path, replaced=None):
     """The deck's lines with its own includes read in, less its default supplies.
 
-    The decoder's image is linked into the run folder and named without a path, because ngspice
-    lowers the case of the path in a .model line.
+    replaced maps an include's name to the text that stands in its place. The decoder's image is
+    linked into the run folder and named without a path, because ngspice lowers the case of the
+    path in a .model line.
     """
     lines = []
     for line in path.read_text().splitlines():
         include = re.match(r"\.include\s+(\S+)", line)
-        if include and (path.parent / include[1]).resolve().parent == HERE:
-            lines += expanded((path.parent / include[1]).resolve())
+        if include and replaced and include[1] in replaced:
+            lines += replaced[include[1]].splitlines()
+        elif include and (path.parent / include[1]).resolve().parent == HERE:
+            lines += expanded((path.parent / include[1]).resolve(), replaced)
         elif include:
             lines.append(f'.include "{(path.parent / include[1]).resolve()}"')
         elif not re.match(r"\.param\s+vdd\s*=", line):
@@ -44,8 +53,8 @@ def expanded(path):
     return lines
 
 
-def deck(name, header, netlist, nodesets):
-    title, *body = expanded(HERE / f"dac_{name}.sp")
+def deck(bench, header, netlist, nodesets, replaced=None):
+    title, *body = expanded(HERE / f"dac_{bench}.sp", replaced)
     scale = spicerun.reltol_scale()
     body = [re.sub(r"reltol=(\S+)", lambda match: f"reltol={float(match[1]) * scale:.0e}", line) if line.startswith(".options") else line
             for line in body]
@@ -61,18 +70,49 @@ def link_decoder(folder):
     link.symlink_to(image)
 
 
+def minutes(name):
+    # A tighter reltol adds time points roughly as its cube root for second-order gear,
+    # and Newton iterations on top, so the time-out grows with its square root.
+    return MINUTES[name] / spicerun.reltol_scale() ** 0.5
+
+
+# ---------------------------------------------------------------- sine segments
+def run_segment(folder, index, first, count, header, netlist, nodesets):
+    segment = folder / f"segment{index}"
+    segment.mkdir(exist_ok=True)
+    link_decoder(segment)
+    codes = stimulus.segment_sequence(first, count)
+    text = deck("sine", header, netlist, nodesets, {"stimulus_sine.inc": stimulus.include("sine", codes)})
+    spicerun.simulate(segment, "dac_sine", text, minutes("sine"))
+    return segment
+
+
+def run_segments(folder, header, netlist, nodesets):
+    """Every segment side by side, as many at once as the machine has cores."""
+    stimulus.check_segments(stimulus.SINE_SEGMENTS)
+    workers = max(1, min(len(stimulus.SINE_SEGMENTS), os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = [pool.submit(run_segment, folder, index, first, count, header, netlist, nodesets)
+                for index, (first, count) in enumerate(stimulus.SINE_SEGMENTS)]
+        failures = [run.exception() for run in runs if run.exception()]
+    if failures:
+        raise failures[0]
+    return folder
+
+
+# ---------------------------------------------------------------- benches
 def run(name):
     folder, header, netlist, dvdd = spicerun.environment()
     nodesets = spicerun.seed_nodesets(folder, header, netlist, 16, "100u")
-    # A tighter reltol adds time points roughly as its cube root for second-order gear,
-    # and Newton iterations on top, so the time-out grows with its square root.
-    minutes = MINUTES[name] / spicerun.reltol_scale() ** 0.5
-    link_decoder(folder)
-    spicerun.simulate(folder, f"dac_{name}", deck(name, header, netlist, nodesets), minutes)
-    path = folder / "levels.dat"
+    vdd = float(os.environ["SIGNOFF_VDD"])
     if name == "sine":
-        time, columns = levels.load(path, ("iavdd", "idvdd"))
-        return levels.sine_figures(time, columns, float(os.environ["SIGNOFF_VDD"]), dvdd)
+        return levels.sine_figures(levels.run_parts(run_segments(folder, header, netlist, nodesets)), vdd, dvdd)
+    bench = "sine" if name == "sine-single" else name
+    link_decoder(folder)
+    spicerun.simulate(folder, f"dac_{bench}", deck(bench, header, netlist, nodesets), minutes(name))
+    path = folder / "levels.dat"
+    if bench == "sine":
+        return levels.sine_figures(levels.run_parts(path), vdd, dvdd)
     time, columns = levels.load(path)
     measure_figures = levels.function_figures if name == "function" else levels.step_figures
     return measure_figures(time, levels.differential(columns))
@@ -80,7 +120,7 @@ def run(name):
 
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in MINUTES:
-        raise SystemExit("usage: transient.py function|step|sine")
+        raise SystemExit("usage: transient.py function|step|sine|sine-single")
     try:
         figures = run(arguments[0])
     except (spicerun.BenchError, measure.MeasureError, ValueError, KeyError) as error:

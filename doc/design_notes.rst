@@ -91,6 +91,56 @@ solve, which moved VBN by 69 uV. Every later point started from that solution an
 Fix. The operating-point benches set gmin to 1e-15. A session at ss_hot that falls back to gmin
 stepping at the same point now repeats each level within 6 nA (0.001 LSB).
 
+1.8 Drain tracks heavier than their estimate
+--------------------------------------------
+
+The schematic carried 35 fF of wiring on each unary drain net and the handoff bench 20 fF. The
+first drawing of the array, with one full-width Metal2 channel joining each cell's tracks above
+the core, gave 110 fF, and the drawing as it stands gives 70.5 fF at tt (extracted, row
+drain_excess of cs_array).
+
+Cause. Each unary cell has two full-height Metal3 tracks, one for each half of the core, and
+every track runs beside two others and over the VBN and VSS straps: about 30 fF comes from the
+neighbouring tracks, 16 fF from VBN and 14 fF from VSS.
+
+Fix. The joining lines above the core were narrowed, the drawn array is held to a budget of
+100 fF by the row drain_excess, and the handoff bench now loads the unit drain with those 100 fF.
+The handoff rows moved by less than 1 mV (0.4899 V tail and 0.1854 V cascode VDS at ss_cold), and
+settle on the extracted array stays at 1.12 ns at ss_cold.
+
+1.9 A continuation stops at a free point
+----------------------------------------
+
+Solving the static code points as a .dc sweep of a code index failed at once: Newton iteration
+from the last solution does not survive a driver chain that flips from rail to rail, and the
+sweep ended in a singular matrix and gmin stepping at the first code change.
+
+Fix. Each code after the first of a sweep is reached through a held point, at which the pair-A
+driver chains and trim inverters are moved to the new code while every other node is held at its
+seed value by currents that vanish exactly at the free point after it. On the drawn array at tt
+the free point of code 511 still failed, so a sweep that stops is started again at the code that
+failed, which is then solved from the nodesets as the first point of any sweep. Every gate is
+checked at every row, held or free, and a point is read only from a row that matches its index.
+
+1.10 Cascode bias drifts after the clock starts
+-----------------------------------------------
+
+The first segmented dac_sine, joined from six runs that each start from an operating point,
+differed from the single 69-cycle run by up to 0.044 LSB in its period means, against the
+0.01 LSB that the comparison allows. The difference was a gain that grew by about 65 ppm from
+the first segment to the later ones, so it came from the start of each run, not from the joins.
+
+Cause. A run of 28 samples at code 1023 (schematic with the drawn array, tt) showed VCAS rising by
+0.48 mV over 270 ns with a time constant of about 120 ns, and the full scale by 0.78 uA (0.1 LSB)
+with it, through the unit sources' output conductance. The handoffs pump a small charge into VCAS
+every cycle, and the branch that sets VCAS (15.6 uA into a diode and 19 kohm of rppd) gives the
+node about 23 kohm against some 5 pF. The operating point holds no clock, so every run began
+0.55 mV below the clocked level.
+
+Fix. The VCAS branch carries five times the current (78 uA) into five rppd resistors in parallel,
+so VCAS sits at the same level with a fifth of the impedance, and both its clocked offset and its
+settling time fall five times. The bias takes 0.38 mW at tt (bias bench).
+
 2. Recorded runs
 ================
 

@@ -67,8 +67,10 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - At nominal tt the model and transistor INL are both only the output-impedance bow, so a
        model with no mismatch or swapped binary cells would still agree.
      - blocks the specification
-     - Agreement over 4 mismatch samples, cell currents from the whole netlist, 64 unused codes.
-     - not built yet (the model and the agreement bench are pending)
+     - Agreement over 4 mismatch samples at 64 unused codes, with the model's parameters from
+       block benches of the same sample (changed by R17).
+     - not built yet (the model and the agreement bench are pending); the planted model fault
+       is the slip of R17, the sample's currents replaced by nominal ones
    * - R7
      - A 64-sample, 7-cycle ideal 10-bit tone gives 65.7 to 72.8 dBc depending on its phase.
      - costs margin
@@ -99,3 +101,96 @@ it. Where the covering part is not built yet, the finding is also listed in sign
 
 A note on noise was raised as well and counted as no fault. The bias chain's noise reaches every
 cell through the mirror gain of 32, and VBN is filtered for that reason.
+
+2. Review of the first whole circuit
+====================================
+
+The first whole circuit, its runs and its CPU times were checked the same way once it met every
+transistor row on the schematic. The findings are numbered on from the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The first whole CI took 34 minutes on an idle 8-core machine, set by one 69-cycle dac_sine
+       run, with the drawn array, the model, the agreement, the flow and four faults still to
+       come. dac_static spent about 13 s on each operating point.
+     - blocks the specification
+     - dac_static and trim solve their code points as one continuation (a .dc sweep of a code
+       index); dac_sine plays its tone as six segments side by side, joined at steady state; the
+       ngspice helpers of the command benches have one home (spicerun.py).
+     - CPU time of each bench alone at tt and one whole CI run, in the design notes, section
+       2.1; the segmented record against the single run (section 2.5)
+   * - R12
+     - U1 to U31 switch in the centre-outward order in which they are placed, so 1 % of
+       quadratic gradient between the centre and the edge rows gives 1.39 LSB of INL, and 1 %
+       radially 0.73 LSB.
+     - costs margin, up to blocking INL
+     - The slot order comes from a short deterministic search over the 31 slots of a quadrant
+       that keeps the INL of quadratic gradients in x, y and radially small at once.
+     - ``make gradients`` prints the INL of each 1 % gradient: linear 0.0002 LSB, quadratic x
+       0.085, quadratic y 0.166, radial 0.125 LSB; tests rebuild the old order's 1.39 and 0.73 LSB
+       and refuse a garbled placement
+   * - R13
+     - The array sinks 4 mA, and 1.2 mV between the centre and the edge of its VSS grid is the
+       1 % quadratic case of R12, which capacitance-only extraction cannot show.
+     - costs margin, up to blocking INL
+     - A VSS mesh on Metal4 and Metal5 over every tie row and column, fed from a ring on all
+       four sides.
+     - ``make layout`` prints the worst source difference at 4 mA from the drawn widths and the
+       kit's sheet resistances: 0.141 mV (limit 0.25 mV), between the centre and a corner unit
+   * - R14
+     - The make-before-break overlap rests on minimum-length driver devices, so driver
+       mismatch moves it, and the handoff rows held no mismatch.
+     - costs margin
+     - The handoff rows also run 8 fixed-seed samples at the corners where each is tightest.
+     - rows handoff_tail_mismatch and handoff_cascode_mismatch at ss_cold, handoff_drain_mismatch
+       at ff_cold
+   * - R15
+     - L1's two units share one column 8.5 columns off centre, and L0 sits on the top row.
+     - minor
+     - L1 takes two point-symmetric centre units, and L0 and the spare unit the other two.
+     - ``make gradients`` and the floor plan tests (point symmetry of L1, L0 and the spare unit)
+   * - R16
+     - The CPU budget summed to 226 minutes, not 200, and divided CPU measured alone by 8
+       although each run's CPU grows about 1.7 times when eight share the cores.
+     - blocks the specification
+     - The budget of the architecture, section 3, is in CPU alone with the load factor stated,
+       and faults are aimed at short rows.
+     - one whole CI run in a clean clone, timed and recorded in the design notes, section 2.1
+   * - R17
+     - With cell currents read from the whole-circuit run that it is compared with, the
+       model's INL cannot move by more than 0.001 LSB when a term is dropped, so the agreement
+       row cannot fail.
+     - blocks the specification
+     - The model takes its parameters from block benches of the same corner and sample, and
+       the planted model fault replaces the sample's currents with nominal ones.
+     - not built yet: the model, the agreement bench and the model fault are pending
+   * - R18
+     - A model whose charge and skew terms are the same for every cell is linear in the data,
+       so it can show no harmonic from them.
+     - costs margin
+     - Charge and skew per cell and per pair, at the output levels of the code, and a table of
+       spurs by mechanism.
+     - not built yet: the model is pending
+   * - R19
+     - A continuation can carry one wrong latch state into every point, where superposition
+       shows nothing.
+     - minor
+     - Every switch gate is checked at every point, and the held-out codes are solved in a
+       second sweep from the seed solution.
+     - a test case with one latch forced wrong at one point stops dac_static with an error
+   * - R20
+     - Pair A and pair B alternate, so a timing difference between them lands at fs/2 - fin:
+       10 ps gives -70 dBc near fs/10 and -60 dBc near Nyquist.
+     - costs margin
+     - dac_sine prints the image bin of the circuit's own error (image_dbc) beside the largest
+       error spur (error_spur_dbc); the model will carry skew and charge per pair.
+     - measurement tests: a pair skew gives the image of the formula in both signs; dac_sine at
+       tt; the model's part is pending

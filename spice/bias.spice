@@ -61,15 +61,18 @@ XRF   ITRIM  VBN    VSS    rhigh    w=0.5u l=34u
 XCF   VBN    VSS    cap_cmim w=58u l=58u
 
 * ---------------------------------------------------------------- cascode bias
-* 83 base PMOS devices give 15.6 uA, four cascode units at the cells' density,
+* 415 base PMOS devices give 78.1 uA, 20 cascode units at the cells' density,
 * so VCAS sits one cell-cascode VGS above the rppd drop and the unit drains sit
 * at 0.28 V to 0.31 V at tt. rppd has almost no TC and a +-10 % corner spread.
 * A unit-source replica in its place tracked VDSAT, but gave 0.36 V at ss_hot
 * and too little cascode VDS at the 0.42 V handoff tail.
-XV1   nvf    PREF   AVDD   AVDD  sg13_lv_pmos w=0.5u l=4u   m=83
-XV2   VCAS   PREF   nvf    AVDD  sg13_lv_pmos w=2u   l=0.5u m=83
-XVC   VCAS   VCAS   nvx    VSS   sg13_lv_nmos w=2u   l=0.5u m=4
-XVR   nvx    VSS    VSS    rppd     w=0.5u l=36u
+* The handoffs pump VCAS by a fraction of a millivolt once the clock runs, and
+* the branch current sets how far and how slowly: at 15.6 uA VCAS settled by
+* 0.55 mV with a 120 ns time constant, which moved the full scale by 0.1 LSB.
+XV1   nvf    PREF   AVDD   AVDD  sg13_lv_pmos w=0.5u l=4u   m=415
+XV2   VCAS   PREF   nvf    AVDD  sg13_lv_pmos w=2u   l=0.5u m=415
+XVC   VCAS   VCAS   nvx    VSS   sg13_lv_nmos w=2u   l=0.5u m=20
+XVR   nvx    VSS    VSS    rppd     w=0.5u l=36u m=5
 
 * VCAS decoupling
 XCV   VCAS   VSS    cap_cmim w=36u l=36u

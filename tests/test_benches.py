@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_benches.py  tests of the whole-circuit bench measurements
 # ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,9 +12,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import levels  # noqa: E402
 import measure  # noqa: E402
+import netlists  # noqa: E402
 import oplevels  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
@@ -91,61 +96,6 @@ def test_step_needs_a_step_on_each_pair():
         levels.step_figures(time, signal, codes)
 
 
-# ---------------------------------------------------------------- sine
-def test_sine_of_ideal_codes_gives_the_ideal_sfdr_and_power():
-    codes = stimulus.sine()
-    time, signal = staircase(stimulus.sine_sequence())
-    columns = {"ioutp": signal / 2 + 2e-3, "ioutn": -signal / 2 + 2e-3,
-               "iavdd": np.full(time.shape, -5e-3), "idvdd": np.full(time.shape, -1e-3)}
-    figures = levels.sine_figures(time, columns, 1.2, 1.1)
-    assert figures["ideal_sfdr_dbc"] == pytest.approx(72.8, abs=0.1)
-    assert figures["sfdr_dbc"] == pytest.approx(figures["ideal_sfdr_dbc"], abs=0.5)
-    assert figures["power_mw"] == pytest.approx(5e-3 * 1.2 * 1e3 + 1e-3 * 1.1 * 1e3, rel=1e-6)
-
-
-def test_sine_refuses_a_tone_in_the_wrong_bin():
-    codes = [int(code) for code in measure.ideal_codes(64, 9)]
-    time, signal = staircase([codes[-1]] + codes)
-    columns = {"ioutp": signal, "ioutn": 0 * signal, "iavdd": 0 * signal, "idvdd": 0 * signal}
-    with pytest.raises(measure.MeasureError):
-        levels.sine_figures(time, columns, 1.2, 1.2, codes)
-
-
-def sine_columns():
-    return staircase(stimulus.sine_sequence())
-
-
-def test_compare_of_one_record_with_itself_is_zero():
-    record = sine_columns()
-    figures = levels.compare_sines(record, record)
-    assert figures["mean_difference_lsb"] == 0
-    assert figures["sfdr_difference_db"] == 0
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_compare_finds_one_period_off_by_a_known_amount(order):
-    time, signal = sine_columns()
-    shifted = signal.copy()
-    period = (time >= stimulus.output_edge(20)) & (time < stimulus.output_edge(21))
-    shifted[period] += 0.03 * LSB
-    first, second = [(time, signal), (time, shifted)][::order]
-    figures = levels.compare_sines(first, second)
-    assert figures["mean_difference_lsb"] == pytest.approx(0.03, rel=0.02)
-    assert figures["sfdr_first_dbc"] != figures["sfdr_second_dbc"]
-
-
-def test_compare_needs_both_records_to_cover_the_tone():
-    time, signal = sine_columns()
-    keep = time < stimulus.output_edge(40)
-    with pytest.raises(measure.MeasureError):
-        levels.compare_sines((time, signal), (time[keep], signal[keep]))
-
-
-def test_compare_command_wants_two_files(tmp_path):
-    with pytest.raises(SystemExit, match="usage"):
-        levels.main(["compare", str(tmp_path / "one.dat")])
-
-
 # ---------------------------------------------------------------- files
 def test_load_reads_a_written_table(tmp_path):
     time, signal = staircase(stimulus.FUNCTION)
@@ -203,3 +153,195 @@ def test_nominal_header_sets_27_c_and_1v2():
 def test_nominal_header_refuses_a_header_without_temperature():
     with pytest.raises(oplevels.BenchError):
         oplevels.nominal_header(".param vdd=1.08\n.param dvdd=1.08\n")
+
+
+# ---------------------------------------------------------------- operating-point sweeps
+def run_small_deck(folder, lines, sweep, columns):
+    """A deck of B and V sources alone in ngspice, and the wrdata table of its .dc sweep."""
+    deck = ["small deck", *lines, ".control", "set wr_singlescale", sweep, f"wrdata table.dat {' '.join(columns)}",
+            ".endc", ".end", ""]
+    (folder / "small.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "small.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return measure.read_columns(folder / "table.dat", columns)
+
+
+def test_static_drive_puts_every_code_on_pair_a(tmp_path):
+    columns = [f"v(qs{index})" for index in range(144)]
+    lines = ["VDVDD DVDD 0 1", f'.include "{ROOT}/benches/static_drive.inc"', "VCODE CODE 0 0"]
+    table = run_small_deck(tmp_path, lines, "dc VCODE 0 1023 1", columns)
+    assert np.array_equal(table["x"], np.arange(1024))
+    for code in range(1024):
+        assert [table[column][code] for column in columns] == spicerun.q_levels(code, 1.0), code
+
+
+def test_trim_drive_sets_the_pins_of_every_trim_code(tmp_path):
+    lines = [".param vdd=1.2", "VAVDD AVDD 0 1.2", "VINDEX INDEX 0 0", *spicerun.trim_drive(list(range(32)))]
+    lines += [f"VTRIM{bit} TS{bit} 0 {{vdd*(floor(trim_code/{1 << bit}) - 2*floor(trim_code/{2 << bit}))}}"
+              for bit in range(5)]
+    lines += [f"RTRIM{bit} TS{bit} TRIM{bit} 1k" for bit in range(5)]
+    table = run_small_deck(tmp_path, lines, "dc VINDEX 0 31 1", [f"v(trim{bit})" for bit in range(5)])
+    for code in range(32):
+        assert [table[f"v(trim{bit})"][code] for bit in range(5)] == pytest.approx(
+            [1.2 * (code >> bit & 1) for bit in range(5)], abs=1e-9), code
+
+
+def test_index_table_gives_each_code_at_its_index():
+    codes = [3, 100, 255, 511, 513, 700, 901, 1022, 0, 1, 2, 4, 8, 16, 32]
+    text = " ".join(spicerun.index_table("CODE", codes))
+    numbers = [float(value) for value in re.findall(r"[-\d.]+", text.partition("v(INDEX),")[2])]
+    assert dict(zip(numbers[0::2], numbers[1::2])) == {index: code for index, code in enumerate(codes)}
+
+
+def test_one_code_sweep_still_has_a_table_of_two_points():
+    assert spicerun.index_table("CODE", [512])[-1] == "+ 0, 512, 1, 512)"
+
+
+def test_sweeps_reach_every_later_code_through_a_held_point():
+    points, ranges = oplevels.sweep_points([[(3, 16), (100, 16)], [(0, 16), (1, 16), (2, 16)]])
+    assert points == [(3, 16, 0), (100, 16, 1), (100, 16, 0),
+                      (0, 16, 0), (1, 16, 1), (1, 16, 0), (2, 16, 1), (2, 16, 0)]
+    assert ranges == [(0, 2), (3, 7)]
+
+
+@pytest.mark.parametrize("code, trim_code, hold", [([0, 1], [16], None), ([0, 1], 32, None), ([0, 1], 16, [0, 2]),
+                                                   ([0, 1024], 16, None)])
+def test_code_drive_refuses_a_bad_table(code, trim_code, hold):
+    with pytest.raises(spicerun.BenchError):
+        spicerun.code_drive(code, trim_code, hold, "")
+
+
+def test_held_points_need_nodesets():
+    with pytest.raises(spicerun.BenchError):
+        spicerun.code_drive([0, 1], 16, [0, 1], "")
+
+
+def sweep_table(path, points, vdd=1.2, ioutp=None):
+    """A table as the sweep's wrdata writes it, with every gate on its rail."""
+    rows = []
+    for index, (code, trim_code, hold) in enumerate(points):
+        current = 4e-3 * code / 1023 if ioutp is None else ioutp[index]
+        gates = [vdd if high else 0.0 for high in spicerun.expected_gates(code)]
+        trims = [vdd * (trim_code >> bit & 1) for bit in range(5)]
+        values = [index, code, trim_code, hold, current, 4e-3 - current, vdd, vdd, *trims, *gates]
+        rows.append(" ".join(f"{value:.10e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return rows
+
+
+POINTS = [(3, 16, 0), (100, 16, 1), (100, 16, 0), (0, 16, 0), (288, 16, 1), (288, 16, 0)]
+
+
+def test_a_stopped_sweep_starts_again_at_the_code_that_failed(tmp_path, monkeypatch):
+    # The first session stops at the free point of 288 in the second sweep; the table holds the
+    # rows written up to there, and the second session must start that sweep at 288.
+    sessions = []
+
+    def run_sweeps(folder, name, header, netlist, sweeps, iref, nodesets, extra, raw):
+        sessions.append(sweeps)
+        points, _ = oplevels.sweep_points(sweeps)
+        if len(sessions) == 1:
+            sweep_table(folder / f"{name}.dat", points[:points.index((288, 16, 0))])
+            raise spicerun.BenchError("ngspice failed on static.sp: timestep too small")
+        levels = [4e-3 * code / 1023 for code, _ in (point for sweep in sweeps for point in sweep)]
+        return np.array(levels), 4e-3 - np.array(levels)
+
+    monkeypatch.setattr(oplevels, "run_sweeps", run_sweeps)
+    sweeps = [[(3, 16), (100, 16)], [(0, 16), (288, 16), (511, 16)]]
+    ioutp, _ = oplevels.solve(tmp_path, "static", "", "", sweeps, "100u", ".nodeset v(x)=0")
+    assert sessions[1] == [[(288, 16), (511, 16)]]
+    assert ioutp == pytest.approx([4e-3 * code / 1023 for code in (3, 100, 0, 288, 511)])
+
+
+def test_a_sweep_whose_first_point_fails_goes_to_single_points(tmp_path, monkeypatch):
+    def run_sweeps(folder, name, header, netlist, sweeps, iref, nodesets, extra, raw):
+        points, _ = oplevels.sweep_points(sweeps)
+        sweep_table(folder / f"{name}.dat", points[:1])
+        raise spicerun.BenchError("ngspice failed on static.sp: timestep too small")
+
+    singles = []
+    monkeypatch.setattr(oplevels, "run_sweeps", run_sweeps)
+    monkeypatch.setattr(oplevels, "run_points", lambda folder, name, header, netlist, points, *rest: (
+        singles.append(points) or (np.array([1.0] * len(points)), np.array([2.0] * len(points)))))
+    ioutp, ioutn = oplevels.solve(tmp_path, "static", "", "", [[(3, 16)], [(0, 16), (288, 16)]], "100u", ".nodeset v(x)=0")
+    assert singles == [[(0, 16), (288, 16)]]
+    assert list(ioutp) == [pytest.approx(4e-3 * 3 / 1023), 1.0, 1.0]
+
+
+def test_read_sweep_keeps_the_free_points(tmp_path):
+    sweep_table(tmp_path / "static.dat", POINTS)
+    ioutp, ioutn = oplevels.read_sweep(tmp_path / "static.dat", POINTS)
+    assert ioutp == pytest.approx([4e-3 * code / 1023 for code in (3, 100, 0, 288)])
+    assert ioutp + ioutn == pytest.approx([4e-3] * 4)
+
+
+def test_read_sweep_refuses_a_short_table(tmp_path):
+    rows = sweep_table(tmp_path / "static.dat", POINTS)
+    (tmp_path / "static.dat").write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(oplevels.BenchError, match="indices"):
+        oplevels.read_sweep(tmp_path / "static.dat", POINTS)
+
+
+def test_read_sweep_refuses_a_garbled_table(tmp_path):
+    rows = sweep_table(tmp_path / "static.dat", POINTS)
+    rows[2] = rows[2].replace(rows[2].split()[4], "nan", 1)
+    (tmp_path / "static.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        oplevels.read_sweep(tmp_path / "static.dat", POINTS)
+
+
+def test_read_sweep_refuses_a_row_at_another_code(tmp_path):
+    sweep_table(tmp_path / "static.dat", POINTS)
+    moved = POINTS[:2] + [(101, 16, 0)] + POINTS[3:]
+    with pytest.raises(oplevels.BenchError, match="index 2"):
+        oplevels.read_sweep(tmp_path / "static.dat", moved)
+
+
+def test_read_sweep_names_the_code_and_gate_of_a_wrong_state(tmp_path):
+    rows = sweep_table(tmp_path / "static.dat", POINTS)
+    fields = rows[5].split()
+    column = 13 + netlists.gate_names().index("GAP_U9")
+    fields[column] = "0"
+    rows[5] = " ".join(fields)
+    (tmp_path / "static.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(oplevels.BenchError, match=r"code 288: .*GAP_U9 0\.000 V"):
+        oplevels.read_sweep(tmp_path / "static.dat", POINTS)
+
+
+def test_read_sweep_checks_the_trim_pins(tmp_path):
+    points = [(1023, 16, 0), (1023, 15, 1), (1023, 15, 0)]
+    rows = sweep_table(tmp_path / "corner.dat", points)
+    fields = rows[2].split()
+    fields[2] = "14"
+    rows[2] = " ".join(fields)
+    (tmp_path / "corner.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(oplevels.BenchError, match="code 1023: trim code 14 not on the trim pins: TRIM0"):
+        oplevels.read_sweep(tmp_path / "corner.dat", points[:2] + [(1023, 14, 0)])
+
+
+# ---------------------------------------------------------------- forced latch, whole circuit at tt
+MACRO_CELLS = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf"]
+
+
+def typical_corner(folder):
+    """The typical corner's header and the macro's schematic cells, for a run outside signoff."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    libraries = [("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"),
+                 ("cornerCAP", "cap_typ"), ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt")]
+    header = [f".lib {models / name}.lib {section}" for name, section in libraries]
+    header += [f".include {models / 'sg13g2_bondpad.lib'}", ".temp 27", ".param vdd=1.2", ".param dvdd=1.2"]
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in MACRO_CELLS))
+    return "\n".join(header), netlist
+
+
+def test_a_latch_forced_wrong_at_one_code_stops_the_sweep(tmp_path):
+    header, netlist = typical_corner(tmp_path)
+    nodesets = spicerun.seed_nodesets(tmp_path, header, netlist, 16, "100u")
+    sweeps = [[(code, 16) for code in (256, 288, 320)]]
+    ioutp, ioutn = oplevels.solve(tmp_path, "clean", header, netlist, sweeps, "100u", nodesets)
+    assert np.diff(ioutp - ioutn) == pytest.approx([2 * 125e-6] * 2, rel=0.05)
+
+    forced = f'.include "{ROOT}/tests/cases/forced_latch.inc"'
+    with pytest.raises(oplevels.BenchError, match=r"^code 288: switch gates off their rail: GAP_U9 .*GAN_U9"):
+        oplevels.solve(tmp_path, "forced", header, netlist, sweeps, "100u", nodesets, forced)

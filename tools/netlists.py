@@ -16,16 +16,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from floorplan import BINARY, CELLS, RING, SIDE, UNARY, UNITS_PER_UNARY, check_counts, placement  # noqa: E402
+from floorplan import BINARY, CELLS, RING, SIDE, UNARY, check_counts, placement  # noqa: E402
 
 # unit device
 UNIT_W = "1.2u"
 UNIT_L = "2.5u"
 
 # estimated wire loads
-DRAIN_TRACK_FF = 35
-DRAIN_TRACK_BINARY_FF = 20
-VBN_GRID_FF = 250
 OUTPUT_BUS_FF = 150
 CLOCK_ROUTE_FF = 120
 DATA_ROUTE_FF = 4
@@ -49,6 +46,10 @@ def cs_array():
         f"* Unit sg13_lv_nmos w={UNIT_W} l={UNIT_L}: 3.91 uA at VDS 0.30 V, sigma(I)/I about 2 %",
         "* (gm/ID about 8.3, sigma(VT) 3.9 mV/sqrt(3 um2)). Instance XR<row>C<column> sits at that",
         "* place of the drawn array; the dummy ring uses rows and columns -1 and 32.",
+        "* Each unary cell has four groups of 8 units at mirror positions about the array centre,",
+        "* switched in the order of tools/floorplan.py, which keeps the INL of quadratic gradients",
+        "* small (make gradients). The binary cells share the centre group of each quadrant, L1 on one",
+        "* diagonal of the four centre units and L0 and the spare unit on the other.",
         "",
         f".subckt cs_array VBN VSS {ports} DUMMY",
         "",
@@ -63,11 +64,6 @@ def cs_array():
     for row, column in ring:
         name = f"XR{'M' if row < 0 else ''}{abs(row)}C{'M' if column < 0 else ''}{abs(column)}"
         lines.append(f"{name} DUMMY VBN VSS VSS sg13_lv_nmos w={UNIT_W} l={UNIT_L}")
-    lines += ["", "* ---------------------------------------------------------------- wire loads"]
-    for name, units in CELLS:
-        load = DRAIN_TRACK_FF if units == UNITS_PER_UNARY else DRAIN_TRACK_BINARY_FF
-        lines.append(f"XW{name} {name} VSS cparasitic c={load}f")
-    lines.append(f"XWVBN VBN VSS cparasitic c={VBN_GRID_FF}f")
     lines += ["", ".ends cs_array", ""]
     return "\n".join(lines)
 
@@ -128,19 +124,28 @@ def data_bit(k):
 
 
 def static_drive():
-    lines = banner("static_drive.inc", "decoder outputs for one code") + [
+    lines = banner("static_drive.inc", "decoder outputs for the code on node CODE") + [
         "*",
         "* The static benches hold CLK low, so the drivers' master latches are closed and their",
-        "* outputs follow the stored state. .nodeset puts that state at the code on pair A, as",
-        "* the decoder would leave it, and the Q sources drive the same levels through the",
-        "* output resistance of a kit flop.",
+        "* outputs follow the stored state. The bench sets node CODE to the code in volts, from one",
+        "* source or from a table of a swept index, and the Q sources put that code on pair A, as",
+        "* the decoder would, through the output resistance of a kit flop. floor() in a B source is",
+        "* not exact (floor(31.5) gives 31 - 4e-15), so half a code is added before each floor and",
+        "* every bit is a comparison with a half-integer. The levels scale with DVDD, as the sources",
+        "* of the fixture do when ngspice falls back to source stepping.",
         "",
     ]
+    code = "(v(CODE) + 0.5)"
     for k, (name, _) in enumerate(CELLS):
-        bit = data_bit(k)
-        levels = [f"{{dvdd*{bit}}}", f"{{dvdd*(1-{bit})}}", "0", "0"]
+        if k < UNARY:
+            bit = f"(floor({code}/32) > {k + 0.5} ? 1 : 0)"
+        else:
+            j = k - UNARY
+            bit = f"(floor({code}/{1 << j}) - 2*floor({code}/{2 << j}) > 0.5 ? 1 : 0)"
+        levels = [f"V = v(DVDD)*{bit}", f"V = v(DVDD)*(1 - {bit})"]
         for n in range(4):
-            lines.append(f"VQ{4 * k + n} QS{4 * k + n} 0 {levels[n]}")
+            source = f"BQ{4 * k + n} QS{4 * k + n} 0 {levels[n]}" if n < 2 else f"VQ{4 * k + n} QS{4 * k + n} 0 0"
+            lines.append(source)
             lines.append(f"RQ{4 * k + n} QS{4 * k + n} Q{4 * k + n} 1k")
     lines.append("")
     return "\n".join(lines)
