@@ -175,23 +175,21 @@ def test_script_prints_the_table_and_passes():
     assert result.stdout.count(" met") == 5
 
 
-def test_script_fails_on_a_garbled_table(tmp_path):
+def run_patched(tmp_path, old, new):
     text = SCRIPT.read_text()
-    first = "    (3, 0),  (14, 1),"
-    assert first in text
+    assert old in text
     patched = tmp_path / "floorplan.py"
-    patched.write_text(text.replace(first, "    (3, 0),  (3, 0),"))
-    result = subprocess.run([sys.executable, str(patched)], capture_output=True, text=True)
+    patched.write_text(text.replace(old, new))
+    return subprocess.run([sys.executable, str(patched)], capture_output=True, text=True)
+
+
+def test_script_fails_on_a_garbled_table(tmp_path):
+    result = run_patched(tmp_path, "    (3, 0),  (14, 1),", "    (3, 0),  (3, 0),")
     assert result.returncode == 1
     assert "placement garbled: position (3, 0) is placed twice" in result.stdout
 
 
 def test_script_fails_on_a_missed_limit(tmp_path):
-    text = SCRIPT.read_text()
-    limit = "QUADRATIC_LIMIT = 0.25"
-    assert limit in text
-    patched = tmp_path / "floorplan.py"
-    patched.write_text(text.replace(limit, "QUADRATIC_LIMIT = 0.10"))
-    result = subprocess.run([sys.executable, str(patched)], capture_output=True, text=True)
+    result = run_patched(tmp_path, "QUADRATIC_LIMIT = 0.25", "QUADRATIC_LIMIT = 0.10")
     assert result.returncode == 1
     assert "MISSED" in result.stdout
