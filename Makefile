@@ -109,7 +109,7 @@ crossings: all
 	@status=0; for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim build/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner \
 	    > build/crossings/$$corner.log 2>&1 || { echo "crossing $$corner: a bench failed"; status=1; }; \
-	  grep -E "^ *[a-z_]+ = " build/crossings/$$corner.log | sed "s/^/$$corner /"; \
+	  grep -E "^row " build/crossings/$$corner.log; \
 	done; exit $$status
 
 # Trim procedure with the reference current 12 % high and 10 % low.

@@ -35,6 +35,12 @@ import netlists  # noqa: E402
 
 RELTOL = 1e-6
 SEED_CODE = 512
+
+# When Newton, gmin and source stepping all fail, ngspice takes the end of a short transient as
+# the operating point, by default after 10 us. The 100 kohm VBN filter (3.5 us) is then still up
+# to 1 mV off, which at ff, 85 C, 1.08 V read as 0.63 LSB of DNL. 60 us (17 time constants)
+# settles it.
+OPTRAN = "optran 1 1 1 1u 60u 0"
 SOURCE_SET = ("q", "xdut.ga", "xdut.gb", "code", "index", "hold", "trim", "ts")
 
 
@@ -227,6 +233,7 @@ def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra=
         nodesets,
         f".options reltol={RELTOL * reltol_scale():.0e} klu gmin=1e-15 itl2=100",
         ".control",
+        OPTRAN,
         "set wr_singlescale",
         "set appendwrite",
         control.replace("GATES", gates),

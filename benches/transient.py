@@ -58,6 +58,7 @@ def deck(bench, header, netlist, nodesets, replaced=None):
     scale = spicerun.reltol_scale()
     body = [re.sub(r"reltol=(\S+)", lambda match: f"reltol={float(match[1]) * scale:.0e}", line) if line.startswith(".options") else line
             for line in body]
+    body = [line + "\n" + spicerun.OPTRAN if line.strip() == ".control" else line for line in body]
     return "\n".join([title, header, f'.include "{netlist}"', nodesets, *body, ""])
 
 

@@ -141,6 +141,22 @@ Fix. The VCAS branch carries five times the current (78 uA) into five rppd resis
 so VCAS sits at the same level with a fifth of the impedance, and both its clocked offset and its
 settling time fall five times. The bias takes 0.38 mW at tt (bias bench).
 
+1.11 A transient operating point leaves VBN unsettled
+-----------------------------------------------------
+
+dac_static at ff, 85 C, 1.08 V with best-case passives (a crossing, section 2.4) gave 0.63 LSB of
+DNL and INL with no mismatch. Every gate sat on its rail, but at code 64 the two output currents
+summed to 5.7 uA less than at every other code.
+
+Cause. That point failed Newton, gmin and source stepping, and ngspice took the end of its
+transient operating point, 10 us by default, as the solution. The VBN filter (100 kohm against
+35 pF, 3.5 us) was then still 1 mV low, and every unit source with it. Solved alone from the
+nodesets, code 64 took the same path and came out 28 uA low.
+
+Fix. Every deck of the command benches sets ``optran 1 1 1 1u 60u 0``, so a transient operating
+point runs for 17 time constants of VBN. Solved that way, code 64 gave VBN within 1 uV of its
+neighbours and the expected current.
+
 2. Recorded runs
 ================
 
@@ -245,3 +261,71 @@ the unit drain at or above 0.268 V.
 The bias held the unit drain at 0.285 V and 0.336 V, and every trim step between 0.740 % and
 0.752 %. The crossing of the passives against the transistors (ss devices with bcs resistors and
 capacitors, ff devices with wcs) was not run.
+
+2.6 Switching order and gradients
+---------------------------------
+
+``make gradients`` computes the endpoint INL and DNL of the whole converter for a gradient of
+1 % on the unit currents, from the placement in use (tools/floorplan.py, Python, no simulation).
+Linear gradients change by 1 % across the core, quadratic ones by 1 % between the centre and the
+edge, and the radial one by 1 % between the centre and the corner units, which is the definition
+under which the old centre-outward order gives the 0.73 LSB of the architecture review. The table
+gives both orders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gradient, 1 %
+     - INL, centre-outward order (LSB)
+     - INL, searched order (LSB)
+     - DNL, searched order (LSB)
+     - Limit on INL (LSB)
+   * - linear in x
+     - 0.0055
+     - 0.0002
+     - 0.0002
+     - 0.05
+   * - linear in y
+     - 0.0050
+     - 0.0002
+     - 0.0002
+     - 0.05
+   * - quadratic in x
+     - 0.172
+     - 0.085
+     - 0.166
+     - 0.25
+   * - quadratic in y
+     - 1.390
+     - 0.166
+     - 0.315
+     - 0.25
+   * - radial
+     - 0.734
+     - 0.125
+     - 0.241
+     - 0.25
+
+The order comes from a greedy start at each of the 31 slots followed by a pairwise swap search,
+with a fixed order of trials, and takes 1.1 to 1.5 s of CPU. With 1 % at the edge midpoints
+instead of the corners, the radial figures double (1.46 and 0.25 LSB). The quadratic DNL of about
+0.31 LSB is set by how far the edge-row groups sit from the centre, which no order can change.
+
+2.7 Drawn array
+---------------
+
+``make layout`` draws cs_array with gdstk from the same floor plan: 141.8 um x 117.5 um, a unit
+pitch of 4.0 um by 2.4 um, 17 tie rows (one under each pair of mirrored rows, for LU.b), VBN on
+Metal2, 74 matched-length Metal3 drain tracks to the top edge, and a VSS mesh of 1.0 um Metal4
+columns and 1.6 um Metal5 rows over every tie row, fed from a ring on all four sides. From the
+drawn widths and the kit's typical sheet resistances, the script estimates the worst difference
+between two units' sources at 4 mA as 0.141 mV, between the centre unit (row 17, column 16) and a
+corner unit, against the 0.25 mV that keeps the ground drop below the 1 % quadratic case of 2.6.
+A 0.141 mV bowl is about 0.12 % of a unit's current at gm/ID 8.3, so its INL is about a tenth of
+the radial figure of 2.6 (near 0.015 LSB); the model will carry the profile.
+
+``signoff run signoff/cs_array.toml`` ended in SIGNOFF PASS: no DRC violation in the kit's KLayout
+deck (27 s), an LVS match of 1,156 devices and 39 ports (8 s), capacitance extraction (2,914 fF of
+wiring, 7 s), the row drain_excess met at every corner (70.3 fF to 70.6 fF of wiring on the worst
+unary drain, extracted), and the planted drain overrun caught by LVS. Every whole-circuit bench of
+signoff/qsdac.toml simulates the extracted array since the array got its layout key there.
