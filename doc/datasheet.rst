@@ -68,9 +68,9 @@ temperature. ``python3 model/trim.py --measured-ma X`` prints the code for a mea
 4. Performance
 ==============
 
-The figures below come from the `signoff run` of `.ci/run` at commit be29f70 (schematic, no mismatch
-unless stated), which repeated those of commit 7d37ee4. Figures of the Python model and of the
-drawn array are not available yet.
+The figures below come from the `signoff run` of `.ci/run` at commit 93bfca7: the schematic
+blocks with the drawn current-source array extracted, no mismatch unless stated. Figures of the
+Python model are not available yet.
 
 .. list-table::
    :header-rows: 1
@@ -84,17 +84,56 @@ drawn array are not available yet.
    * - Full-scale current (each side)
      - 4 mA, trimmed within 0.61 %
    * - DNL, corners / 8 mismatch samples
-     - 0.0003 LSB / 0.38 LSB
+     - 0.0006 LSB / 0.40 LSB
    * - INL, corners / 8 mismatch samples
-     - 0.0003 LSB / 0.77 LSB
+     - 0.0007 LSB / 0.73 LSB
    * - Settling to 0.5 LSB, 511 to 512
      - 1.12 ns worst (ss_cold)
    * - SFDR, 10.9 MHz tone, tt
-     - 72.7 dBc (ideal sequence 72.8 dBc)
+     - 73.1 dBc (ideal sequence 72.8 dBc)
+   * - Largest spur of the circuit's own error, tt
+     - -80.1 dBc (third harmonic)
+   * - Image at fs/2 - fin, tt
+     - -96.9 dBc
    * - Supply power, tt
-     - 5.77 mW
+     - 5.85 mW
    * - Supply
      - 1.08 to 1.32 V, 0 to 85 C
 
-The step response and the spectrum of the tone at tt are shown in doc/plots/step_tt.png and
-doc/plots/sine_tt.png, drawn by tools/plots.py from the whole run of commit 9ada3a7.
+The SFDR of a 64-sample record sits at the quantisation floor of its codes, so the largest spur
+of the period means less the ideal levels is given beside it. The error spur and the image come
+from ``signoff sim`` of dac_sine at commit 56c3f40, which printed the same sfdr_dbc and power_mw
+as the CI run. The step response and the spectrum
+of the tone at tt are shown in doc/plots/step_tt.png and doc/plots/sine_tt.png, drawn by
+tools/plots.py from the whole run of commit 9ada3a7 (schematic array).
+
+5. Current-source array
+=======================
+
+The 1,024 unit sources of the cells and a ring of dummy units are drawn as one block, cs_array,
+141.8 um by 117.5 um, from the floor plan that also generates its schematic. Each unary cell has
+four groups of eight units at mirror positions about the array centre, so linear gradients
+cancel, and the thermometer switches the groups in an order chosen so that quadratic gradients do
+not accumulate. The binary cells share the centre group of each quadrant, with L1 and L0 on
+point-symmetric places. The layout is shown in doc/plots/cs_array_layout.png (``make
+layout-plot``).
+
+The table gives the array's figures from ``make layout``, ``make gradients`` and the
+``signoff run`` of signoff/cs_array.toml (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - INL of a 1 % linear gradient (x, y)
+     - 0.0002 LSB
+   * - INL of a 1 % quadratic gradient (x, y, radial)
+     - 0.085, 0.166, 0.125 LSB
+   * - Worst source difference of two units at 4 mA (VSS mesh)
+     - 0.141 mV
+   * - Wiring on the worst unary drain net, extracted
+     - 70.6 fF (budget 100 fF)
+   * - DRC, LVS
+     - no violation, 1,156 devices matched
+

@@ -163,65 +163,58 @@ neighbours and the expected current.
 2.1 CPU time
 ------------
 
-The table gives the CPU time (user and system time that ``time`` reports) of one
-``signoff sim signoff/qsdac.toml BENCH --corner tt --samples 0`` of each bench at commit da5c83b,
-schematic. Nine runs were started together on the eight cores of this machine, and every run but
-the two sine runs had ended after 8 minutes, so each figure is close to the bench's CPU time alone.
-The budget is that of qsdac architecture, section 3.
+The runs of this section were made on the machine of the present sessions, whose Newton iteration
+of the whole circuit costs about 45 ms (``rusage all`` over 7,467 iterations of a dac_sine
+segment, with four other runs sharing the cores) against 19 ms on the machine of the earlier
+records (dac_step at commit 9ada3a7). The same handoff run took 33 s of CPU here against 11 s
+there. The budgets of the architecture, section 3, are in CPU alone on the earlier machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - CPU minutes a run, alone at tt
+     - CPU minutes at tt, this machine
+     - Alone at tt, earlier machine (da5c83b)
      - Budget a run
    * - handoff
-     - 5 corners
+     - 5 corners and 16 samples
+     - 0.55
      - 0.18
      - 0.2
-   * - bias
-     - 5 corners
-     - 0.18
-     - not budgeted
-   * - dac_static
-     - 5 corners and 8 samples
-     - 2.54
-     - 1.5
-   * - trim
-     - 5 corners and 8 samples
-     - 0.67
-     - 0.5
-   * - dac_function
-     - 5 corners
-     - 7.56
-     - 8
+   * - dac_static and trim
+     - 5 corners and 8 samples each
+     - 5.8 for both, one restart (56c3f40)
+     - 2.54 and 0.67
+     - 1.5 and 0.5
    * - dac_step
      - 5 corners
+     - about 20, five runs side by side
      - 5.82
      - 6
    * - dac_sine
      - tt
-     - 29.3
+     - 78.8 in all, six segments side by side
+     - 29.3 as one run
      - 40 in segments of at most 10
-   * - decoder
-     - 1
-     - 0.06
-     - 0.5
+   * - dac_sine as one run (``make sine-single``)
+     - none
+     - about 66, sharing the cores with CI
+     - 29.3
+     - none
 
-A transient clock cycle costs about 26 s of CPU and a static point about 3 s. dac_static and
-trim are over their budgets because every code point still starts from the nodesets of the seed
-solution, not from the point before it. If every corner cost what tt does, the runs of one CI
-would add up to about 140 CPU-minutes alone. dac_sine, which plays 69 cycles in one run, sets the
-length of the whole run. The whole run of commit 9ada3a7 took 90 minutes on 8 cores and 342
-minutes of CPU, with other runs sharing the cores during its last hour, against the
-30 minutes that the architecture aims at. ``.ci/run`` in a fresh clone of commit 7d37ee4 then
-took 80 minutes (331 minutes of CPU), sharing the cores with one other run for most of its length.
+dac_static and trim alone on the schematic array, with no restart, took 104 s and 49 s against
+423 s and 97 s for the point-by-point method run beside them (netlist of commit 4e7f1df, three
+to nine runs sharing the cores). On the
+extracted array at tt the continuation stopped once at code 352 or 511 and restarted, which costs
+the seed of that sweep again.
 
-``.ci/run`` in a fresh clone of commit be29f70, with an empty HOME, on this machine with nothing
-else running, took 34.8 minutes and 156.5 minutes of CPU (user and system time). Its spec check
-took 2,073 s. Every bench but dac_sine had ended within 27 minutes, and the single dac_sine run
-set the rest. The run stays inside the 120 minutes that CI allows, but not the 30-minute aim.
+``.ci/run`` in a fresh clone of commit 93bfca7, with an empty HOME, took 39.7 minutes and 252.7
+minutes of CPU (user and system time). The single-run reference of dac_sine shared the cores
+with it for its whole length. The architecture aims at 30 minutes and 130 minutes of CPU on an
+idle 8-core machine once the array is drawn, and neither was met here (signoff/pending).
+``.ci/run`` in a fresh clone of commit be29f70, on the earlier machine with nothing else running,
+had taken 34.8 minutes and 156.5 minutes of CPU with the schematic array and one dac_sine run.
 
 2.2 Tighter tolerance
 ---------------------
@@ -255,12 +248,82 @@ design review asks.
 2.4 Crossings
 -------------
 
-The handoff and bias benches were run once at ff, 85 C, 1.08 V and at ss, 85 C, 1.08 V
-(schematic). The handoff tail stayed at or above 0.531 V, the cascode VDS at or above 0.219 V and
-the unit drain at or above 0.268 V.
-The bias held the unit drain at 0.285 V and 0.336 V, and every trim step between 0.740 % and
-0.752 %. The crossing of the passives against the transistors (ss devices with bcs resistors and
-capacitors, ff devices with wcs) was not run.
+``make crossings`` runs each block's shortest bench (handoff, bias, trim, dac_static) once at
+four corners that the specification's ranges allow beyond the five of CI. The runs were made at
+commits 56c3f40 and 93bfca7 (schematic blocks with the extracted array). dac_static and trim at
+ff_hot_low and ss_hot_bcs were run again after the fix of 1.11, and the handoff and bias benches
+at those two corners separately. Every row was met, as the table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Handoff tail, drain, cascode VDS (V)
+     - Unit drain, bias bench (V)
+     - Trim step (%)
+     - DNL, INL, superposition (LSB)
+     - Trimmed error (%)
+   * - ss, 1.08 V, 0 C, bcs passives
+     - 0.490, 0.250, 0.239
+     - 0.272
+     - 0.737 to 0.751
+     - 7.2e-5, 2.1e-4, 7.2e-5
+     - 0.50
+   * - ff, 1.32 V, 0 C, wcs passives
+     - 0.815, 0.325, 0.489
+     - 0.333
+     - 0.745 to 0.751
+     - 6.4e-5, 1.5e-4, 6.3e-5
+     - 0.68
+   * - ff, 1.08 V, 85 C, bcs passives
+     - 0.643, 0.269, 0.374
+     - 0.285
+     - 0.744 to 0.751
+     - 2.3e-4, 2.2e-4, 1.1e-4
+     - 0.17
+   * - ss, 1.08 V, 85 C, bcs passives
+     - 0.530, 0.257, 0.272
+     - 0.280
+     - 0.740 to 0.751
+     - 1.7e-4, 3.3e-4, 1.2e-4
+     - 0.30
+
+The first run at ff, 1.08 V, 85 C gave 0.63 LSB of DNL, which led to the fix of 1.11.
+
+2.5 Segmented sine against the single run
+-----------------------------------------
+
+dac_sine plays its 64 samples as six segments (12, 12, 10, 10, 10 and 10 samples) side by side,
+each from the seed solution and its own reset, with the sample before the segment as one lead-in
+sample, and joins their period means. ``make sine-single`` plays the same tone as one run of 69
+cycles. ``python3 benches/levels.py compare`` read both records period by period (schematic
+blocks with the extracted array, tt, reltol 1e-5 for both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Largest difference of period means
+     - sfdr_dbc, single / segments
+     - Limit
+   * - VCAS branch at 15.6 uA (commit 4e7f1df, schematic array)
+     - 0.044 LSB
+     - 72.744 / 73.010 dBc
+     - 0.01 LSB, 0.3 dB
+   * - VCAS branch at 78 uA (commit 56c3f40)
+     - 0.029 LSB
+     - 72.958 / 73.084 dBc
+     - 0.01 LSB, 0.3 dB
+
+The SFDR agrees within 0.3 dB, but the period means do not agree within 0.01 LSB. In the first
+attempt a gain drift of up to 65 ppm between the runs came from VCAS settling after the clock
+starts (1.10). With the stiffer VCAS the gain difference fell to 15 to 30 ppm, and what remains is
+mostly the first tone sample of each segment (0.025 to 0.028 LSB, with the sign of its code less
+mid-scale): VCAS, now with a time constant near 24 ns, still remembers the sample before the
+lead-in, which is the reset code 512 in a segment and the tone's own sample in the single run.
+One lead-in sample is therefore not a steady-state entry to 0.01 LSB. The next attempt is a
+lead-in of three or four samples, which costs about three cycles a segment, or a still stiffer
+VCAS. The comparison stays open in signoff/pending.
 
 2.6 Switching order and gradients
 ---------------------------------

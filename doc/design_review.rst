@@ -125,8 +125,9 @@ transistor row on the schematic. The findings are numbered on from the first tab
      - dac_static and trim solve their code points as one continuation (a .dc sweep of a code
        index); dac_sine plays its tone as six segments side by side, joined at steady state; the
        ngspice helpers of the command benches have one home (spicerun.py).
-     - CPU time of each bench alone at tt and one whole CI run, in the design notes, section
-       2.1; the segmented record against the single run (section 2.5)
+     - CPU time of each bench at tt and one whole CI run, in the design notes, section 2.1; the
+       segmented record against the single run (section 2.5), whose period means still differ by
+       0.029 LSB against 0.01 (pending)
    * - R12
      - U1 to U31 switch in the centre-outward order in which they are placed, so 1 % of
        quadratic gradient between the centre and the edge rows gives 1.39 LSB of INL, and 1 %
@@ -151,7 +152,7 @@ transistor row on the schematic. The findings are numbered on from the first tab
      - costs margin
      - The handoff rows also run 8 fixed-seed samples at the corners where each is tightest.
      - rows handoff_tail_mismatch and handoff_cascode_mismatch at ss_cold, handoff_drain_mismatch
-       at ff_cold
+       at ff_cold, 8 samples each: lowest 0.487 V, 0.182 V and 0.267 V (CI run of commit 93bfca7)
    * - R15
      - L1's two units share one column 8.5 columns off centre, and L0 sits on the top row.
      - minor
@@ -163,7 +164,9 @@ transistor row on the schematic. The findings are numbered on from the first tab
      - blocks the specification
      - The budget of the architecture, section 3, is in CPU alone with the load factor stated,
        and faults are aimed at short rows.
-     - one whole CI run in a clean clone, timed and recorded in the design notes, section 2.1
+     - one whole CI run in a clean clone, timed and recorded in the design notes, section 2.1:
+       40 minutes and 253 CPU-minutes on a machine 2.4 times slower than the budget's, so the
+       budget is not met yet (pending)
    * - R17
      - With cell currents read from the whole-circuit run that it is compared with, the
        model's INL cannot move by more than 0.001 LSB when a term is dropped, so the agreement
@@ -185,7 +188,8 @@ transistor row on the schematic. The findings are numbered on from the first tab
      - minor
      - Every switch gate is checked at every point, and the held-out codes are solved in a
        second sweep from the seed solution.
-     - a test case with one latch forced wrong at one point stops dac_static with an error
+     - a test case with one latch forced wrong at one point stops the sweep with an error naming
+       the code and the gate; tests of a sweep started again at the code that failed
    * - R20
      - Pair A and pair B alternate, so a timing difference between them lands at fs/2 - fin:
        10 ps gives -70 dBc near fs/10 and -60 dBc near Nyquist.
@@ -193,4 +197,5 @@ transistor row on the schematic. The findings are numbered on from the first tab
      - dac_sine prints the image bin of the circuit's own error (image_dbc) beside the largest
        error spur (error_spur_dbc); the model will carry skew and charge per pair.
      - measurement tests: a pair skew gives the image of the formula in both signs; dac_sine at
-       tt; the model's part is pending
+       tt printed an image of -96.9 dBc and an error spur of -80.1 dBc (commit 56c3f40, extracted
+       array); the model's part is pending

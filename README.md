@@ -33,27 +33,30 @@ ratio trim sets the full scale over -12 % to +11.3 % in steps of 0.75 %.
 
 ## Results
 
-The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run` printed
-it, in a fresh clone of commit be29f70 on an otherwise idle 8-core machine (35 minutes, 156
-minutes of CPU). The circuit is that of commit 7d37ee4, whose run gave the same figures. Every
-figure comes from the schematic, since no block is drawn yet, and the model rows wait for the
-Python model. Worst is
-the worst value over the five corners, or over the eight fixed-seed mismatch samples for the rows
-named mismatch. The run ended with `SIGNOFF OPEN`: every row that failed is in signoff/pending.
+The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run`
+printed it, in a fresh clone of commit 93bfca7 (40 minutes, 253 minutes of CPU, on an 8-core
+machine that one other simulation shared). Every whole-circuit figure comes from the schematic
+with the drawn current-source array extracted (capacitance only) in place of its schematic; the
+handoff figures come from the schematic alone, since the handoff bench holds one cell and its own
+unit sources. Worst is the worst value over the five corners, or over the eight fixed-seed
+mismatch samples for the rows named mismatch. The run ended with `SIGNOFF OPEN`: every row that
+failed is in signoff/pending. signoff/cs_array.toml, the drawn array alone, ended with `SIGNOFF
+PASS` in the same run: no DRC violation, an LVS match of 1,156 devices, the row drain_excess at
+70.6 fF (at most 100 fF, ss_hot, extracted) and the planted layout fault caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| function | at most 0 | 0 | codes | tt | met on the schematic |
-| sine_sfdr | at least 62 | 72.744 | dBc | tt | met on the schematic |
-| dnl | at most 0.8 | 0.00026486 | LSB | ss_hot | met on the schematic |
-| dnl_mismatch | at most 0.8 | 0.37917 | LSB | tt sample 6 | met on the schematic |
-| inl | at most 1.5 | 0.00033392 | LSB | ss_hot | met on the schematic |
-| inl_mismatch | at most 1.5 | 0.76577 | LSB | tt sample 8 | met on the schematic |
-| settle | at most 5 | 1.1217 | ns | ss_cold | met on the schematic |
-| fs_trimmed | at most 3 | 0.60283 | % | ff_cold | met on the schematic |
-| fs_trimmed_mismatch | at most 3 | 0.36083 | % | tt sample 1 | met on the schematic |
-| fs_untrimmed (stretch) | no limit | 0.51377 | % | tt | measured on the schematic (stretch) |
-| power | at most 12 | 5.7702 | mW | tt | met on the schematic |
+| function | at most 0 | 0 | codes | tt | met, extracted array |
+| sine_sfdr | at least 62 | 73.084 | dBc | tt | met, extracted array |
+| dnl | at most 0.8 | 0.00061 | LSB | tt | met, extracted array |
+| dnl_mismatch | at most 0.8 | 0.40033 | LSB | tt sample 5 | met, extracted array |
+| inl | at most 1.5 | 0.00066 | LSB | tt | met, extracted array |
+| inl_mismatch | at most 1.5 | 0.72794 | LSB | tt sample 8 | met, extracted array |
+| settle | at most 5 | 1.1162 | ns | ss_cold | met, extracted array |
+| fs_trimmed | at most 3 | 0.60321 | % | ff_cold | met, extracted array |
+| fs_trimmed_mismatch | at most 3 | 0.31920 | % | tt sample 1 | met, extracted array |
+| fs_untrimmed (stretch) | no limit | 0.51330 | % | tt | measured, extracted array (stretch) |
+| power | at most 12 | 5.8456 | mW | tt | met, extracted array |
 | sfdr (model) | at least 62 | - | dBc | - | not measured (pending) |
 | sfdr_nyquist (model, stretch) | at least 58 | - | dBc | - | not measured (pending) (stretch) |
 | model_inl | at most 0.2 | - | LSB | - | not measured (pending) |
@@ -62,11 +65,14 @@ named mismatch. The run ended with `SIGNOFF OPEN`: every row that failed is in s
 | flow_setup | at least 0 | - | ns | - | not measured (pending) |
 | flow_hold | at least 0 | - | ns | - | not measured (pending) |
 | flow_route | at most 0 | - | count | - | not measured (pending) |
-| handoff_tail | at least 0.42 | 0.48975 | V | ss_cold | met on the schematic |
-| handoff_drain | at least 0.2 | 0.2694 | V | ff_cold | met on the schematic |
-| handoff_cascode | at least 0.12 | 0.18563 | V | ss_cold | met on the schematic |
-| superposition | at most 0.05 | 0.00015746 | LSB | fs_cold | met on the schematic |
-| unary_sigma (stretch) | no limit | 0.31591 | % | tt, mean of 8 samples | measured on the schematic (stretch) |
+| handoff_tail | at least 0.42 | 0.48988 | V | ss_cold | met on the schematic |
+| handoff_drain | at least 0.2 | 0.26959 | V | ff_cold | met on the schematic |
+| handoff_cascode | at least 0.12 | 0.18535 | V | ss_cold | met on the schematic |
+| handoff_tail_mismatch | at least 0.42 | 0.48673 | V | ss_cold sample 2 | met on the schematic |
+| handoff_drain_mismatch | at least 0.2 | 0.26684 | V | ff_cold sample 7 | met on the schematic |
+| handoff_cascode_mismatch | at least 0.12 | 0.18222 | V | ss_cold sample 3 | met on the schematic |
+| superposition | at most 0.05 | 0.00058 | LSB | tt | met, extracted array |
+| unary_sigma (stretch) | no limit | 0.33761 | % | tt, mean of 8 samples | measured, extracted array (stretch) |
 
 ## Tools
 
