@@ -237,6 +237,13 @@ Neither makes a harmonic, which is why the SFDR held. A comparison of two sine r
 0.01 LSB, such as a segmented record against the single run, must therefore run both at one
 tolerance.
 
+``make tight-sine`` then ran the segmented dac_sine at reltol 1e-6 at commit 93bfca7 (schematic
+blocks with the extracted array, tt, 137 minutes of CPU for the six segments, 33 minutes on the
+cores it shared with one other run of six segments). Against the CI run at 1e-5, sfdr_dbc moved
+from 73.084 to 73.058 dBc, error_spur_dbc from -80.089 to -80.073 dBc, image_dbc from -96.89 to
+-96.72 dBc and power_mw from 5.8456 to 5.8465. The period means differed by at most 0.048 LSB, as
+in the single-run comparison above.
+
 2.3 Trim with the reference current off nominal
 -----------------------------------------------
 
@@ -314,6 +321,10 @@ blocks with the extracted array, tt, reltol 1e-5 for both).
      - 0.029 LSB
      - 72.958 / 73.084 dBc
      - 0.01 LSB, 0.3 dB
+   * - the same, three lead-in samples a segment
+     - 0.021 LSB
+     - 72.958 / 72.961 dBc
+     - 0.01 LSB, 0.3 dB
 
 The SFDR agrees within 0.3 dB, but the period means do not agree within 0.01 LSB. In the first
 attempt a gain drift of up to 65 ppm between the runs came from VCAS settling after the clock
@@ -321,9 +332,16 @@ starts (1.10). With the stiffer VCAS the gain difference fell to 15 to 30 ppm, a
 mostly the first tone sample of each segment (0.025 to 0.028 LSB, with the sign of its code less
 mid-scale): VCAS, now with a time constant near 24 ns, still remembers the sample before the
 lead-in, which is the reset code 512 in a segment and the tone's own sample in the single run.
-One lead-in sample is therefore not a steady-state entry to 0.01 LSB. The next attempt is a
-lead-in of three or four samples, which costs about three cycles a segment, or a still stiffer
-VCAS. The comparison stays open in signoff/pending.
+One lead-in sample is therefore not a steady-state entry to 0.01 LSB. The third attempt gave
+each segment three lead-in samples, in a run of the six segments made by a script outside the
+project with the functions of benches/transient.py at commit 93bfca7, on the single run's
+netlist (commit 56c3f40). The SFDR then agreed within 0.003 dB and the period means within 0.021 LSB, and the
+first segment, which the single run also starts, now differed too (0.019 LSB in its second and
+third samples): the single run's own first samples carry the same settling of VCAS from its
+operating point. Neither record is in steady state to 0.01 LSB for about five samples after its
+start, so the comparison needs either a lead-in near ten samples in every segment and in the
+single run, or a cascode bias that settles within one sample. It stays listed in
+signoff/pending with these three attempts.
 
 2.6 Switching order and gradients
 ---------------------------------

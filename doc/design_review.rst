@@ -38,7 +38,8 @@ it. Where the covering part is not built yet, the finding is also listed in sign
        resistors, at reltol 1e-6 for operating points and 1e-5 for transients.
      - ``make tight``: dac_static, trim, dac_step and dac_function at ten times tighter reltol
        moved no figure by more than 1e-6 LSB, 1e-5 % and 0.009 ns; ``make tight-sine``: dac_sine
-       at 1e-6 moved sfdr_dbc by 0.008 dB (design notes, section 2.2)
+       at 1e-6 moved sfdr_dbc by 0.008 dB as one run and by 0.026 dB in segments on the
+       extracted array (design notes, section 2.2)
    * - R3
      - Cell currents read inside the running macro need an ammeter between blocks, and drawn
        device names change on extraction.
