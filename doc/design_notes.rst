@@ -405,8 +405,9 @@ corner unit, against the 0.25 mV that keeps the ground drop below the 1 % quadra
 A 0.141 mV bowl is about 0.12 % of a unit's current at gm/ID 8.3, so its INL is about a tenth of
 the radial figure of 2.6 (near 0.015 LSB); the model will carry the profile.
 
-``signoff run signoff/cs_array.toml`` ended in SIGNOFF PASS: no DRC violation in the kit's KLayout
-deck (27 s), an LVS match of 1,156 devices and 39 ports (8 s), capacitance extraction (2,914 fF of
-wiring, 7 s), the row drain_excess met at every corner (70.3 fF to 70.6 fF of wiring on the worst
-unary drain, extracted), and the planted drain overrun caught by LVS. Every whole-circuit bench of
+``signoff run signoff/cs_array.toml`` in the CI run of commit 93bfca7 ended in SIGNOFF PASS: no
+DRC violation in the kit's KLayout deck (14 s), an LVS match of 1,156 devices and 39 ports (6 s),
+capacitance extraction (2,914 fF of wiring, 6 s), the row drain_excess met at every corner
+(70.3 fF to 70.6 fF of wiring on the worst unary drain, extracted), and the planted drain overrun
+caught by LVS (5 s). The density and antenna rules were not run. Every whole-circuit bench of
 signoff/qsdac.toml simulates the extracted array since the array got its layout key there.
