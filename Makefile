@@ -85,7 +85,7 @@ tight-sine: all
 	printf 'include = "signoff/qsdac.toml"\nname = "qsdac"\npatience = 3\n' > build/tight-sine.toml
 	$(SIGNOFF) sim build/tight-sine.toml dac_sine --corner tt --samples 0 --at reltol_scale=0.1 --out build/tight-sine
 
-# The tone as one run of 69 cycles, the reference for the segments of dac_sine. Compare the two
+# The tone as one run, the reference for the segments of dac_sine. Compare the two
 # with: python3 benches/levels.py compare RUN_FOLDER/levels.dat SEGMENTS_FOLDER
 sine-single: all
 	@mkdir -p build

@@ -80,13 +80,17 @@ def sweep_points(sweeps):
     return points, ranges
 
 
+def write_row(name):
+    """The table line of every point, in the columns that read_table names."""
+    trims = " ".join(f"v(trim{bit})" for bit in range(5))
+    return f"wrdata {name}.dat v(code) v(trimcode) v(hold) i(vsensep) i(vsensen) v(avdd) v(dvdd) {trims} GATES"
+
+
 def sweep_control(name, ranges):
     """One .dc continuation for each range of indices, all written to one table."""
-    trims = " ".join(f"v(trim{bit})" for bit in range(5))
     lines = []
     for first, last in ranges:
-        lines += [f"dc VINDEX {first} {last} 1",
-                  f"wrdata {name}.dat v(code) v(trimcode) v(hold) i(vsensep) i(vsensen) v(avdd) v(dvdd) {trims} GATES"]
+        lines += [f"dc VINDEX {first} {last} 1", write_row(name)]
     return "\n".join(lines)
 
 
@@ -160,11 +164,9 @@ def partial_sweeps(path, pending):
 def run_points(folder, name, header, netlist, points, iref, nodesets, extra, raw):
     table = folder / f"{name}.dat"
     table.unlink(missing_ok=True)
-    trims = " ".join(f"v(trim{bit})" for bit in range(5))
     steps = []
     for code, trim_code in points:
-        steps += [f"alter vcode dc={code}", f"alter vtrimcode dc={trim_code}", "op",
-                  f"wrdata {name}.dat v(code) v(trimcode) v(hold) i(vsensep) i(vsensen) v(avdd) v(dvdd) {trims} GATES"]
+        steps += [f"alter vcode dc={code}", f"alter vtrimcode dc={trim_code}", "op", write_row(name)]
     if raw:
         steps.append(f"set filetype=ascii\nwrite {name}.raw all")
     code, trim_code = points[0]

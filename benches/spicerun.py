@@ -19,6 +19,12 @@ that first point needs as many as an op started from the nodesets.
 gmin is set to 1e-15. ngspice ends gmin stepping with gmin on every node, and 1e-12 S at the gates
 of 1,160 unit sources draws 0.7 nA through the VBN filter resistor at 85 C, which moved VBN by
 69 uV and the full scale by 0.05 % whenever one point fell back to gmin stepping.
+
+rshunt puts 1e-14 S from every node to ground. Without it the free point after a held one at
+code 352 (tt, extracted array) ended in a singular matrix at internal nodes of switches that are
+off, and the sweep had to start again through a transient operating point; with 1e-15 S the same
+happened at code 768. The internal gates of the unit sources then draw 5 pA through the VBN
+filter, a gain of 6 ppm (17 nA at code 768), which the endpoint line takes out.
 """
 
 import os
@@ -124,6 +130,11 @@ def index_table(node, values):
 
 
 def trim_drive(trim_codes):
+    """A table of trim codes on node TRIMCODE, and the trim pins driven from it."""
+    return [".param trim_code=0", *index_table("TRIMCODE", trim_codes), *trim_pins()]
+
+
+def trim_pins():
     """The fixture's trim sources at 0 V, and each pin's level as a current into its 1 kohm.
 
     The current v/1k into a pin behind 1 kohm to 0 V is the Norton form of the fixture's own
@@ -133,7 +144,7 @@ def trim_drive(trim_codes):
     for bit in range(5):
         if not re.search(rf"(?m)^RTRIM{bit}\s+TS{bit}\s+TRIM{bit}\s+1k\s*$", fixture):
             raise BenchError(f"fixture.inc no longer drives TRIM{bit} through 1 kohm from TS{bit}")
-    lines = [".param trim_code=0", *index_table("TRIMCODE", trim_codes)]
+    lines = []
     for bit in range(5):
         level = f"(floor((v(TRIMCODE) + 0.5)/{1 << bit}) - 2*floor((v(TRIMCODE) + 0.5)/{2 << bit}) > 0.5 ? 1 : 0)"
         lines.append(f"BTRIM{bit} 0 TRIM{bit} I = v(AVDD)*{level}/1k")
@@ -206,8 +217,8 @@ def point_drive(code, trim_code):
     The trim pins are driven as in a sweep, from node TRIMCODE, so that alter can move them.
     """
     data_bits(code)
-    pins = [line for line in trim_drive([trim_code]) if re.match(r"BTRIM\d ", line)]
-    return [f"VCODE CODE 0 dc {code}", "VHOLD HOLD 0 0", ".param trim_code=0", f"VTRIMCODE TRIMCODE 0 dc {trim_code}", *pins]
+    return [f"VCODE CODE 0 dc {code}", "VHOLD HOLD 0 0", ".param trim_code=0", f"VTRIMCODE TRIMCODE 0 dc {trim_code}",
+            *trim_pins()]
 
 
 def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra="", hold=None, points=False):
@@ -231,7 +242,7 @@ def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra=
         force_resistors(),
         extra,
         nodesets,
-        f".options reltol={RELTOL * reltol_scale():.0e} klu gmin=1e-15 itl2=100",
+        f".options reltol={RELTOL * reltol_scale():.0e} klu gmin=1e-15 rshunt=1e14 itl2=100",
         ".control",
         OPTRAN,
         "set wr_singlescale",

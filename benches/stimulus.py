@@ -15,9 +15,8 @@ sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 
 PERIOD_NS = 10.0
-FIRST_RISE_NS = 5.0
+FIRST_RISE_NS = 2.0
 EDGE_NS = 0.1
-RELEASE_CYCLES = 1
 
 # ---------------------------------------------------------------- sequences
 # Codes 0 and 1023 twice each put every cell on both sides of both pairs. The binary cells then
@@ -45,7 +44,7 @@ def sine_sequence():
 
 # dac_sine plays the tone in segments side by side. A segment starts at an even sample, so that
 # its first tone sample lands on pair B as in the whole record, and is led in by the sample before it.
-SINE_SEGMENTS = [(0, 12), (12, 12), (24, 10), (34, 10), (44, 10), (54, 10)]
+SINE_SEGMENTS = [(0, 10), (10, 10), (20, 10), (30, 10), (40, 8), (48, 8), (56, 8)]
 
 
 def segment_sequence(first, count):
@@ -71,13 +70,19 @@ def falling_edge(index):
     return FIRST_RISE_NS + EDGE_NS / 2 + PERIOD_NS / 2 + index * PERIOD_NS
 
 
-def output_edge(sample):
-    """Falling edge at which sample n reaches the output.
+def input_edge(sample):
+    """Time at which sample n is put on D (ns).
 
-    Reset is released at F_0. Sample n is set at F_n, taken by the input register at the next
-    rising edge, by the output register one cycle later, and the drivers pass it at F_(n+2).
+    Sample 0 is on D from the start, while reset holds the decoder, and reset is released half
+    way to the first rising edge R_0. Sample n is set at F_(n-1), taken by the input register at
+    R_n, by the output register at R_(n+1), and the drivers pass it at F_(n+1).
     """
-    return falling_edge(sample + 2)
+    return 0.0 if sample == 0 else falling_edge(sample - 1)
+
+
+def output_edge(sample):
+    """Falling edge at which sample n reaches the output."""
+    return falling_edge(sample + 1)
 
 
 def read_time(sample, before_ns=0.5):
@@ -113,17 +118,18 @@ def include(name, codes):
         f"* Codes: {' '.join(map(str, codes))}",
         "",
     ]
-    release = falling_edge(0)
+    release = FIRST_RISE_NS / 2
     reset = [(0.0, "0"), (release - EDGE_NS / 2, "0"), (release + EDGE_NS / 2, "{dvdd}")]
     lines.append(f"VRSTN RSTNS 0 {pwl(reset)}")
     for bit in range(10):
-        points, level = [(0.0, "0")], 0
-        for sample, code in enumerate(codes):
+        level = (codes[0] >> bit) & 1 if codes else 0
+        points = [(0.0, "{dvdd}" if level else "0")]
+        for sample, code in enumerate(codes[1:], start=1):
             value = (code >> bit) & 1
             if value != level:
-                edge = falling_edge(sample)
+                edge = input_edge(sample)
                 points += [(edge - EDGE_NS / 2, "{dvdd}" if level else "0"), (edge + EDGE_NS / 2, "{dvdd}" if value else "0")]
                 level = value
         lines.append(f"VD{bit} DS{bit} 0 {pwl(points)}")
-    lines.append(f".param stop_ns={stop_time(len(codes)):.3f}")
+    lines.append(f".param first_rise_ns={FIRST_RISE_NS:g} stop_ns={stop_time(len(codes)):.3f}")
     return "\n".join(lines) + "\n"

@@ -157,64 +157,98 @@ Fix. Every deck of the command benches sets ``optran 1 1 1 1u 60u 0``, so a tran
 point runs for 17 time constants of VBN. Solved that way, code 64 gave VBN within 1 uV of its
 neighbours and the expected current.
 
+1.12 A free point fails on internal nodes of switches that are off
+------------------------------------------------------------------
+
+dac_static at tt on the extracted array stopped at the free point of code 352 in every run, and
+the restart from the nodesets took a transient operating point. The bench took 4.4 minutes of CPU
+alone, of which the restart took about 1.4.
+
+Cause. Newton iteration, gmin stepping and source stepping from the held point all ended in a
+singular matrix at internal nodes of switch devices that are off (PSP's noise node of XSWITCH_BP
+of U3, the internal gate of XV2 in the bias). Neither itl2 at 400 nor a held point released in
+steps (1, 1e-2, 1e-4, 1e-6, 0) got past the last step.
+
+Fix. The operating-point decks set rshunt to 1e14, so every node has 1e-14 S to ground. With
+1e-15 S code 352 converged but code 768 failed in the same way, and 1e-13 S moved the level at
+code 768 by 145 nA. At 1e-14 S the internal gates of the unit sources draw about 5 pA through the
+VBN filter, which lowers every level by 6 ppm (17 nA at code 768), a gain that the endpoint line
+takes out. dac_static then ran through without a restart in 0.95 minutes of CPU alone at tt, and
+trim in 0.43 minutes against 0.55.
+
 2. Recorded runs
 ================
 
 2.1 CPU time
 ------------
 
-The runs of this section were made on the machine of the present sessions, whose Newton iteration
-of the whole circuit costs about 45 ms (``rusage all`` over 7,467 iterations of a dac_sine
-segment, with four other runs sharing the cores) against 19 ms on the machine of the earlier
-records (dac_step at commit 9ada3a7). The same handoff run took 33 s of CPU here against 11 s
-there. The budgets of the architecture, section 3, are in CPU alone on the earlier machine.
+The runs of this section were made on the 8-core machine of the present sessions. ``rusage all``
+over dac_step at tt gave 18,058 Newton iterations and 5,736 time points (1,195 of them rejected)
+in 584 s of analysis, 530 s (91 %) of it in matrix load, so an iteration of the whole circuit
+costs 29 ms here against 19 ms for the same 18,059 iterations on the machine of the earlier
+records (commit 9ada3a7). The budgets of the architecture, section 3, were set on that machine.
+The whole circuit has 3,674 PSP devices: 2,016 in the 72 drivers, 1,156 in the array, 360 in
+the cells and 142 in the bias, trim DAC and clock buffer.
+
+The table gives each bench's CPU time for one run at tt on the netlist of this section (extracted
+array), measured with at most two other runs on the eight cores, so no run waited for a core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - CPU minutes at tt, this machine
-     - Alone at tt, earlier machine (da5c83b)
-     - Budget a run
+     - CPU minutes a run at tt
+     - Before this section's changes
+     - Budget a run, earlier machine
    * - handoff
      - 5 corners and 16 samples
+     - 0.29 (157 s for nine runs)
      - 0.55
-     - 0.18
      - 0.2
-   * - dac_static and trim
-     - 5 corners and 8 samples each
-     - 5.8 for both, one restart (56c3f40)
-     - 2.54 and 0.67
-     - 1.5 and 0.5
+   * - dac_static
+     - 5 corners and 8 samples
+     - 0.95
+     - 4.4, with one restart
+     - 1.5
+   * - trim
+     - 5 corners and 8 samples
+     - 0.43
+     - 0.55
+     - 0.5
+   * - dac_function
+     - 5 corners
+     - 12.96
+     - 13.53
+     - 8
    * - dac_step
      - 5 corners
-     - about 20, five runs side by side
-     - 5.82
+     - 9.92
+     - 10.12
      - 6
    * - dac_sine
      - tt
-     - 78.8 in all, six segments side by side
-     - 29.3 as one run
-     - 40 in segments of at most 10
-   * - dac_sine as one run (``make sine-single``)
-     - none
-     - about 66, sharing the cores with CI
-     - 29.3
-     - none
+     - 61.9 in all, seven segments of 7.9 to 9.8 minutes side by side with one other run
+     - 78.8 in all, six segments
+     - 40 in all, at most 10 a segment
 
-dac_static and trim alone on the schematic array, with no restart, took 104 s and 49 s against
-423 s and 97 s for the point-by-point method run beside them (netlist of commit 4e7f1df, three
-to nine runs sharing the cores). On the
-extracted array at tt the continuation stopped once at code 352 or 511 and restarted, which costs
-the seed of that sweep again.
+Two changes made this section's figures. dac_static and trim set rshunt (design notes 1.12), so
+they no longer restart a sweep. The transient benches release reset half way to the first rising
+edge, 1 ns after the start, and hold the first code on D from the start, so the first sample
+reaches the output at the second falling edge (17 ns) instead of the third (30 ns). That removed
+251 of dac_step's 4,541 accepted time points (5.5 %) but only 2 % of its CPU, since the cycles at
+reset were the cheapest, and it let dac_sine play seven segments of at most 10 samples, each under
+10 minutes, for less CPU in all than the six of before.
 
-``.ci/run`` in a fresh clone of commit 93bfca7, with an empty HOME, took 39.7 minutes and 252.7
-minutes of CPU (user and system time). The single-run reference of dac_sine shared the cores
-with it for its whole length. The architecture aims at 30 minutes and 130 minutes of CPU on an
-idle 8-core machine once the array is drawn, and neither was met here (signoff/pending).
-``.ci/run`` in a fresh clone of commit be29f70, on the earlier machine with nothing else running,
-had taken 34.8 minutes and 156.5 minutes of CPU with the schematic array and one dac_sine run.
+A clock cycle of the whole circuit costs about 358 accepted time points, 46 % of them within 1 ns
+after the falling edge (the gates and the output) and 42 % within 1 ns after the rising edge (the
+master latches open and the decoder's outputs change 0.2 ns later). Its cost therefore follows the number of
+devices and cycles, and the tolerances (reltol 1e-5 for transients) and the codes of the benches
+stay as the design review set them. The transient benches alone then take about 63 minutes for
+dac_function, 50 for dac_step and 62 for dac_sine, more than the 130 minutes of the whole budget
+on this machine. A driver whose output latch carried the make-before-break asymmetry itself, in
+place of the separate late inverter, would remove 288 devices (8 %), which does not close that gap
+and was not built. The budget stays unmet on this machine and is listed in signoff/pending.
 
 2.2 Tighter tolerance
 ---------------------

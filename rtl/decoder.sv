@@ -24,7 +24,7 @@ module decoder (
     // Input register
     // The reset is asynchronous so that every cell has exactly one switch on
     // from power-up, before CLK runs. RST_N must be released clear of the
-    // rising edge (the benches release it at a falling edge).
+    // rising edge (the benches release it half way to the first rising edge).
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) code <= MID_CODE;
         else        code <= D;
