@@ -68,7 +68,7 @@ temperature. ``python3 model/trim.py --measured-ma X`` prints the code for a mea
 4. Performance
 ==============
 
-The figures below come from the `signoff run` of `.ci/run` at commit 93bfca7: the schematic
+The figures below come from the `signoff run` of `.ci/run` at commit 71fec66: the schematic
 blocks with the drawn current-source array extracted, no mismatch unless stated. Figures of the
 Python model are not available yet.
 
@@ -84,26 +84,24 @@ Python model are not available yet.
    * - Full-scale current (each side)
      - 4 mA, trimmed within 0.61 %
    * - DNL, corners / 8 mismatch samples
-     - 0.0006 LSB / 0.40 LSB
+     - 0.0002 LSB / 0.40 LSB
    * - INL, corners / 8 mismatch samples
-     - 0.0007 LSB / 0.73 LSB
+     - 0.0003 LSB / 0.73 LSB
    * - Settling to 0.5 LSB, 511 to 512
      - 1.12 ns worst (ss_cold)
    * - SFDR, 10.9 MHz tone, tt
-     - 73.1 dBc (ideal sequence 72.8 dBc)
+     - 73.0 dBc (ideal sequence 72.8 dBc)
    * - Largest spur of the circuit's own error, tt
-     - -80.1 dBc (third harmonic)
+     - -79.9 dBc (third harmonic)
    * - Image at fs/2 - fin, tt
-     - -96.9 dBc
+     - -97.6 dBc
    * - Supply power, tt
      - 5.85 mW
    * - Supply
      - 1.08 to 1.32 V, 0 to 85 C
 
 The SFDR of a 64-sample record sits at the quantisation floor of its codes, so the largest spur
-of the period means less the ideal levels is given beside it. The error spur and the image come
-from ``signoff sim`` of dac_sine at commit 56c3f40, which printed the same sfdr_dbc and power_mw
-as the CI run. The step response and the spectrum
+of the period means less the ideal levels is given beside it. The step response and the spectrum
 of the tone at tt are shown in doc/plots/step_tt.png and doc/plots/sine_tt.png, drawn by
 tools/plots.py from the whole run of commit 9ada3a7 (schematic array).
 

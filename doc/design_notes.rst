@@ -174,7 +174,8 @@ Fix. The operating-point decks set rshunt to 1e14, so every node has 1e-14 S to 
 code 768 by 145 nA. At 1e-14 S the internal gates of the unit sources draw about 5 pA through the
 VBN filter, which lowers every level by 6 ppm (17 nA at code 768), a gain that the endpoint line
 takes out. dac_static then ran through without a restart in 0.95 minutes of CPU alone at tt, and
-trim in 0.43 minutes against 0.55.
+trim in 0.43 minutes against 0.55. None of the 26 runs of dac_static and trim in the CI run of
+commit 71fec66 restarted, at any corner or sample.
 
 2. Recorded runs
 ================
@@ -186,7 +187,9 @@ The runs of this section were made on the 8-core machine of the present sessions
 over dac_step at tt gave 18,058 Newton iterations and 5,736 time points (1,195 of them rejected)
 in 584 s of analysis, 530 s (91 %) of it in matrix load, so an iteration of the whole circuit
 costs 29 ms here against 19 ms for the same 18,059 iterations on the machine of the earlier
-records (commit 9ada3a7). The budgets of the architecture, section 3, were set on that machine.
+records (commit 9ada3a7). With the shorter start described below, the same bench ran 17,162
+iterations and 5,421 time points (1,145 rejected) in 524 s. The budgets of the architecture,
+section 3, were set on the earlier machine.
 The whole circuit has 3,674 PSP devices: 2,016 in the 72 drivers, 1,156 in the array, 360 in
 the cells and 142 in the bias, trim DAC and clock buffer.
 
@@ -232,9 +235,9 @@ array), measured with at most two other runs on the eight cores, so no run waite
      - 78.8 in all, six segments
      - 40 in all, at most 10 a segment
 
-Two changes made this section's figures. dac_static and trim set rshunt (design notes 1.12), so
-they no longer restart a sweep. The transient benches release reset half way to the first rising
-edge, 1 ns after the start, and hold the first code on D from the start, so the first sample
+Two changes made this section's figures. dac_static and trim set rshunt (section 1.12), so they
+no longer restart a sweep. The transient benches release reset 1 ns after the start, half way to
+the first rising edge, and hold the first code on D from the start, so the first sample
 reaches the output at the second falling edge (17 ns) instead of the third (30 ns). That removed
 251 of dac_step's 4,541 accepted time points (5.5 %) but only 2 % of its CPU, since the cycles at
 reset were the cheapest, and it let dac_sine play seven segments of at most 10 samples, each under
@@ -242,13 +245,28 @@ reset were the cheapest, and it let dac_sine play seven segments of at most 10 s
 
 A clock cycle of the whole circuit costs about 358 accepted time points, 46 % of them within 1 ns
 after the falling edge (the gates and the output) and 42 % within 1 ns after the rising edge (the
-master latches open and the decoder's outputs change 0.2 ns later). Its cost therefore follows the number of
-devices and cycles, and the tolerances (reltol 1e-5 for transients) and the codes of the benches
-stay as the design review set them. The transient benches alone then take about 63 minutes for
+master latches open and the decoder's outputs change 0.2 ns later). Its cost therefore follows
+the number of devices and cycles, and the tolerances (reltol 1e-5 for transients) and the codes
+of the benches stay as the design review set them. The transient benches alone then take about 63 minutes for
 dac_function, 50 for dac_step and 62 for dac_sine, more than the 130 minutes of the whole budget
 on this machine. A driver whose output latch carried the make-before-break asymmetry itself, in
 place of the separate late inverter, would remove 288 devices (8 %), which does not close that gap
-and was not built. The budget stays unmet on this machine and is listed in signoff/pending.
+and was not built.
+
+Three changes have been tried against the budget, each recorded here. The first (commits 4e7f1df
+to 93bfca7) made dac_static and trim continuations and played dac_sine in segments: ``.ci/run``
+in a fresh clone of commit 93bfca7, with an empty HOME and one other run sharing the machine,
+took 39.7 minutes and 252.7 minutes of CPU. The second (commit 71fec66) is the shunt of 1.12,
+the shorter start and the seven segments above: ``.ci/run`` in a fresh clone of commit 71fec66,
+with an empty HOME on an otherwise idle machine, took 33.8 minutes and 228.6 minutes of CPU
+(user 227.3, system 1.3). Its pytest took 61 s, and signoff/qsdac.toml ran its benches in
+31.7 minutes with up to 14 ngspice runs on the eight cores: dac_function took 20.6 to 21.6
+minutes a corner, dac_sine 19.0, dac_step 10.2 to 12.6, dac_static 1.6 to 2.2 and trim 0.5 to
+1.6. The third raised the largest time step of dac_step from 200 ps to 1 ns (two runs side by
+side at tt, ``rusage all``). It cut the Newton iterations from 17,162 to 16,280 and the accepted
+time points from 4,276 to 3,911, but the analysis took 522 s against 524 s, because the load
+time of an iteration rose from 27.7 ms to 29.0 ms, and it was not kept. The budget of
+30 minutes and 130 minutes of CPU stays unmet on this machine and is listed in signoff/pending.
 
 2.2 Tighter tolerance
 ---------------------
@@ -334,10 +352,11 @@ The first run at ff, 1.08 V, 85 C gave 0.63 LSB of DNL, which led to the fix of 
 2.5 Segmented sine against the single run
 -----------------------------------------
 
-dac_sine plays its 64 samples as six segments (12, 12, 10, 10, 10 and 10 samples) side by side,
-each from the seed solution and its own reset, with the sample before the segment as one lead-in
-sample, and joins their period means. ``make sine-single`` plays the same tone as one run of 69
-cycles. ``python3 benches/levels.py compare`` read both records period by period (schematic
+dac_sine plays its 64 samples as segments side by side, each from the seed solution and its own
+reset, with the sample before the segment as one lead-in sample, and joins their period means.
+The first three records below had six segments (12, 12, 10, 10, 10 and 10 samples), the fourth
+has seven (10, 10, 10, 10, 8, 8 and 8) and the shorter start of section 2.1. ``make sine-single``
+plays the same tone as one run. ``python3 benches/levels.py compare`` read both records period by period (schematic
 blocks with the extracted array, tt, reltol 1e-5 for both).
 
 .. list-table::
@@ -359,6 +378,10 @@ blocks with the extracted array, tt, reltol 1e-5 for both).
      - 0.021 LSB
      - 72.958 / 72.961 dBc
      - 0.01 LSB, 0.3 dB
+   * - seven segments, one lead-in sample, shorter start (commit 71fec66)
+     - 0.030 LSB
+     - 72.945 / 72.956 dBc
+     - 0.01 LSB, 0.3 dB
 
 The SFDR agrees within 0.3 dB, but the period means do not agree within 0.01 LSB. In the first
 attempt a gain drift of up to 65 ppm between the runs came from VCAS settling after the clock
@@ -375,7 +398,10 @@ third samples): the single run's own first samples carry the same settling of VC
 operating point. Neither record is in steady state to 0.01 LSB for about five samples after its
 start, so the comparison needs either a lead-in near ten samples in every segment and in the
 single run, or a cascode bias that settles within one sample. It stays listed in
-signoff/pending with these three attempts.
+signoff/pending with these three attempts. The fourth record, made after the segments were
+shortened to keep each run under 10 minutes of CPU, gave the same 0.030 LSB and an SFDR 0.011 dB
+apart, so more joins did not widen the difference. The single run took 45.2 minutes of CPU at
+tt, with never more runs than cores on the machine, and the seven segments 61.9 in all.
 
 2.6 Switching order and gradients
 ---------------------------------

@@ -124,11 +124,11 @@ transistor row on the schematic. The findings are numbered on from the first tab
        come. dac_static spent about 13 s on each operating point.
      - blocks the specification
      - dac_static and trim solve their code points as one continuation (a .dc sweep of a code
-       index); dac_sine plays its tone as six segments side by side, joined at steady state; the
+       index); dac_sine plays its tone as seven segments side by side, joined at steady state; the
        ngspice helpers of the command benches have one home (spicerun.py).
      - CPU time of each bench at tt and one whole CI run, in the design notes, section 2.1; the
        segmented record against the single run (section 2.5), whose period means still differ by
-       0.029 LSB against 0.01 (pending)
+       0.030 LSB against 0.01 (pending)
    * - R12
      - U1 to U31 switch in the centre-outward order in which they are placed, so 1 % of
        quadratic gradient between the centre and the edge rows gives 1.39 LSB of INL, and 1 %
@@ -166,8 +166,9 @@ transistor row on the schematic. The findings are numbered on from the first tab
      - The budget of the architecture, section 3, is in CPU alone with the load factor stated,
        and faults are aimed at short rows.
      - one whole CI run in a clean clone, timed and recorded in the design notes, section 2.1:
-       40 minutes and 253 CPU-minutes on a machine 2.4 times slower than the budget's, so the
-       budget is not met yet (pending)
+       34 minutes and 229 CPU-minutes on an idle machine whose Newton iteration of the whole
+       circuit costs 1.5 times the budget machine's, so the budget is not met (pending, three
+       attempts recorded)
    * - R17
      - With cell currents read from the whole-circuit run that it is compared with, the
        model's INL cannot move by more than 0.001 LSB when a term is dropped, so the agreement

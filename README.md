@@ -34,8 +34,8 @@ ratio trim sets the full scale over -12 % to +11.3 % in steps of 0.75 %.
 ## Results
 
 The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run`
-printed it, in a fresh clone of commit 93bfca7 (40 minutes, 253 minutes of CPU, on an 8-core
-machine that one other simulation shared). Every whole-circuit figure comes from the schematic
+printed it, in a fresh clone of commit 71fec66 (34 minutes, 229 minutes of CPU, on an otherwise
+idle 8-core machine). Every whole-circuit figure comes from the schematic
 with the drawn current-source array extracted (capacitance only) in place of its schematic; the
 handoff figures come from the schematic alone, since the handoff bench holds one cell and its own
 unit sources. Worst is the worst value over the five corners, or over the eight fixed-seed
@@ -47,15 +47,15 @@ PASS` in the same run: no DRC violation, an LVS match of 1,156 devices, the row 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | function | at most 0 | 0 | codes | tt | met, extracted array |
-| sine_sfdr | at least 62 | 73.084 | dBc | tt | met, extracted array |
-| dnl | at most 0.8 | 0.00061 | LSB | tt | met, extracted array |
-| dnl_mismatch | at most 0.8 | 0.40033 | LSB | tt sample 5 | met, extracted array |
-| inl | at most 1.5 | 0.00066 | LSB | tt | met, extracted array |
-| inl_mismatch | at most 1.5 | 0.72794 | LSB | tt sample 8 | met, extracted array |
-| settle | at most 5 | 1.1162 | ns | ss_cold | met, extracted array |
-| fs_trimmed | at most 3 | 0.60321 | % | ff_cold | met, extracted array |
-| fs_trimmed_mismatch | at most 3 | 0.31920 | % | tt sample 1 | met, extracted array |
-| fs_untrimmed (stretch) | no limit | 0.51330 | % | tt | measured, extracted array (stretch) |
+| sine_sfdr | at least 62 | 72.957 | dBc | tt | met, extracted array |
+| dnl | at most 0.8 | 0.00017 | LSB | ss_hot | met, extracted array |
+| dnl_mismatch | at most 0.8 | 0.40036 | LSB | tt sample 5 | met, extracted array |
+| inl | at most 1.5 | 0.00032 | LSB | ss_hot | met, extracted array |
+| inl_mismatch | at most 1.5 | 0.72785 | LSB | tt sample 8 | met, extracted array |
+| settle | at most 5 | 1.1160 | ns | ss_cold | met, extracted array |
+| fs_trimmed | at most 3 | 0.60309 | % | ff_cold | met, extracted array |
+| fs_trimmed_mismatch | at most 3 | 0.31966 | % | tt sample 1 | met, extracted array |
+| fs_untrimmed (stretch) | no limit | 0.51292 | % | tt | measured, extracted array (stretch) |
 | power | at most 12 | 5.8456 | mW | tt | met, extracted array |
 | sfdr (model) | at least 62 | - | dBc | - | not measured (pending) |
 | sfdr_nyquist (model, stretch) | at least 58 | - | dBc | - | not measured (pending) (stretch) |
@@ -71,7 +71,7 @@ PASS` in the same run: no DRC violation, an LVS match of 1,156 devices, the row 
 | handoff_tail_mismatch | at least 0.42 | 0.48673 | V | ss_cold sample 2 | met on the schematic |
 | handoff_drain_mismatch | at least 0.2 | 0.26684 | V | ff_cold sample 7 | met on the schematic |
 | handoff_cascode_mismatch | at least 0.12 | 0.18222 | V | ss_cold sample 3 | met on the schematic |
-| superposition | at most 0.05 | 0.00058 | LSB | tt | met, extracted array |
+| superposition | at most 0.05 | 0.00008 | LSB | ss_hot | met, extracted array |
 | unary_sigma (stretch) | no limit | 0.33761 | % | tt, mean of 8 samples | measured, extracted array (stretch) |
 
 ## Tools
