@@ -130,6 +130,27 @@ def test_codes_outside_the_range_are_refused(code):
         stimulus.include("function", [0, code])
 
 
+def pwl_level(text, source, time_ns):
+    """Level of a PWL source of a stimulus include at time_ns, with dvdd at 1."""
+    points = re.search(rf"(?m)^{source} \S+ 0 pwl\((.*)\)$", text)[1].replace("{dvdd}", "1").split()
+    times = [float(value[:-1]) for value in points[0::2]]
+    return float(np.interp(time_ns, times, [float(value) for value in points[1::2]]))
+
+
+def test_each_sample_is_on_d_before_the_rising_edge_that_takes_it():
+    codes = [0, 1023, 5, 5, 512]
+    text = stimulus.include("step", codes)
+    first_rise = stimulus.FIRST_RISE_NS + stimulus.EDGE_NS / 2
+    assert pwl_level(text, "VRSTN", 0.0) == 0
+    assert pwl_level(text, "VRSTN", first_rise - 0.5) == 1
+    for sample, code in enumerate(codes):
+        rise = first_rise + sample * stimulus.PERIOD_NS
+        for bit in range(10):
+            assert pwl_level(text, f"VD{bit}", rise - 0.5) == (code >> bit) & 1
+            assert pwl_level(text, f"VD{bit}", rise + 0.5) == (code >> bit) & 1
+        assert stimulus.output_edge(sample) == pytest.approx(rise + stimulus.PERIOD_NS + stimulus.PERIOD_NS / 2)
+
+
 def test_q_levels_of_mid_scale():
     q = spicerun.q_levels(512, 1.0)
     assert len(q) == 144
