@@ -262,7 +262,9 @@ with an empty HOME on an otherwise idle machine, took 33.8 minutes and 228.6 min
 (user 227.3, system 1.3). Its pytest took 61 s, and signoff/qsdac.toml ran its benches in
 31.7 minutes with up to 14 ngspice runs on the eight cores: dac_function took 20.6 to 21.6
 minutes a corner, dac_sine 19.0, dac_step 10.2 to 12.6, dac_static 1.6 to 2.2 and trim 0.5 to
-1.6. The third raised the largest time step of dac_step from 200 ps to 1 ns (two runs side by
+1.6. A second ``.ci/run`` in a fresh clone of commit c508f47, which adds one test, took 35.9
+minutes and 245.6 minutes of CPU on the same idle machine and printed the same 21 figures, so two
+runs of the same benches differ by about 7 % in CPU. The third raised the largest time step of dac_step from 200 ps to 1 ns (two runs side by
 side at tt, ``rusage all``). It cut the Newton iterations from 17,162 to 16,280 and the accepted
 time points from 4,276 to 3,911, but the analysis took 522 s against 524 s, because the load
 time of an iteration rose from 27.7 ms to 29.0 ms, and it was not kept. The budget of
