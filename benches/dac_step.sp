@@ -16,7 +16,7 @@ dac_step whole circuit through the decoder
 .include latch_ic.inc
 
 * ---------------------------------------------------------------- clock
-VCLK CLKS 0 pulse(0 {dvdd} {first_rise_ns*1n} 100p 100p 4.9n 10n)
+* VCLK comes with the stimulus, whose timing it sets.
 RCLK CLKS CLK 50
 
 .options reltol=1e-5 method=gear klu xtrtol=7

@@ -137,6 +137,14 @@ def pwl_level(text, source, time_ns):
     return float(np.interp(time_ns, times, [float(value) for value in points[1::2]]))
 
 
+def clock_level(text, time_ns):
+    """Level of the include's pulse clock at time_ns, with dvdd at 1."""
+    fields = re.search(r"(?m)^VCLK CLKS 0 pulse\(0 \{dvdd\} (\S+)n (\S+)p (\S+)p (\S+)n (\S+)n\)$", text).groups()
+    delay, rise, fall, high, period = (float(value) * (1e-3 if unit == "p" else 1) for value, unit in zip(fields, "nppnn"))
+    phase = (time_ns - delay) % period if time_ns >= delay else -1
+    return float(np.interp(phase, [0, rise, rise + high, rise + high + fall], [0, 1, 1, 0], left=0, right=0))
+
+
 def test_each_sample_is_on_d_before_the_rising_edge_that_takes_it():
     codes = [0, 1023, 5, 5, 512]
     text = stimulus.include("step", codes)
@@ -145,6 +153,7 @@ def test_each_sample_is_on_d_before_the_rising_edge_that_takes_it():
     assert pwl_level(text, "VRSTN", first_rise - 0.5) == 1
     for sample, code in enumerate(codes):
         rise = first_rise + sample * stimulus.PERIOD_NS
+        assert clock_level(text, rise - 0.5) == 0 and clock_level(text, rise + 0.5) == 1
         for bit in range(10):
             assert pwl_level(text, f"VD{bit}", rise - 0.5) == (code >> bit) & 1
             assert pwl_level(text, f"VD{bit}", rise + 0.5) == (code >> bit) & 1
