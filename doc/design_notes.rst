@@ -264,7 +264,11 @@ with an empty HOME on an otherwise idle machine, took 33.8 minutes and 228.6 min
 minutes a corner, dac_sine 19.0, dac_step 10.2 to 12.6, dac_static 1.6 to 2.2 and trim 0.5 to
 1.6. A second ``.ci/run`` in a fresh clone of commit c508f47, which adds one test, took 35.9
 minutes and 245.6 minutes of CPU on the same idle machine and printed the same 21 figures, so two
-runs of the same benches differ by about 7 % in CPU. The third raised the largest time step of dac_step from 200 ps to 1 ns (two runs side by
+runs of the same benches differ by about 7 % in CPU. A third, of commit c9a050a, in which the
+clock source moved from the decks into the generated stimulus with the same timing, took 34.6
+minutes and 238.8 minutes of CPU; sine_sfdr moved from 72.9572 to 72.9569 dBc and settle from
+1.1160 to 1.1162 ns, as the order of the netlist's elements changed, and the other 19 figures
+stayed the same. The third raised the largest time step of dac_step from 200 ps to 1 ns (two runs side by
 side at tt, ``rusage all``). It cut the Newton iterations from 17,162 to 16,280 and the accepted
 time points from 4,276 to 3,911, but the analysis took 522 s against 524 s, because the load
 time of an iteration rose from 27.7 ms to 29.0 ms, and it was not kept. The budget of
