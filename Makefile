@@ -8,7 +8,8 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists netlists-check gradients tables sim test check pending plots tight tight-sine sine-single crossings trim-iref layout layout-plot clean
+.PHONY: all deps netlists netlists-check gradients tables sim test check pending plots tight tight-sine sine-single crossings trim-iref layout layout-plot clean \
+        model-yield model-codes model-frequency model-samples
 
 all: deps netlists-check rtl layout
 
@@ -70,6 +71,7 @@ clean:
 
 # ---------------------------------------------------------------- datasheet curves
 plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) tools/plots.py
 
 # ---------------------------------------------------------------- recorded runs outside CI
@@ -115,3 +117,29 @@ crossings: all
 # Trim procedure with the reference current 12 % high and 10 % low.
 trim-iref: all
 	$(SIGNOFF) sim signoff/qsdac.toml trim --corner tt --samples 0 --at iref=112u,90u --out build/trim-iref
+
+# ---------------------------------------------------------------- model records outside CI
+# Long model records, written to build/model/*.txt. MODEL_PARAMS names a folder of static.json
+# and dynamics.json (a model run) for the yield and frequency sweeps; without it the synthetic
+# nominal set of model/sweeps.py is used.
+MODEL_PARAMS ?=
+
+model-yield:
+	$(PYTHON) model/sweeps.py yield $(if $(MODEL_PARAMS),--base $(MODEL_PARAMS))
+
+model-codes:
+	$(PYTHON) model/sweeps.py codes
+
+model-frequency:
+	$(PYTHON) model/sweeps.py frequency $(MODEL_PARAMS)
+
+# Cell currents of 100 transistor mismatch samples at tt (the cell bench alone), then the INL,
+# DNL and static SFDR of each through the model.
+model-samples: all
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/qsdac.toml"' 'name = "qsdac"' \
+	  '[[bench]]' 'name = "cells"' 'command = "python3 benches/cells.py"' 'cell = ["bias", "trim_dac", "cs_array", "dac_cell"]' \
+	  '[[spec]]' 'name = "cells_full_scale"' 'figure = "cells.full_scale_ma"' 'stretch = true' 'samples = 100' 'corners = ["tt"]' \
+	  > build/model-samples.toml
+	$(SIGNOFF) sim build/model-samples.toml cells --corner tt --samples 100 --out build/model-samples
+	$(PYTHON) model/sweeps.py samples build/model-samples/spec

@@ -215,6 +215,19 @@ def ideal_codes(n=64, cycles=7, bits=BITS, phase=IDEAL_PHASE):
 # Settling
 # ---------------------------------------------------------------------------
 
+def record(time, signal, what):
+    """time and signal as float arrays of one length, at least 2, finite, time in order."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasureError(f"{what} needs time and signal of the same length, at least 2")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError(f"{what} input holds nan or inf")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{what} time is not in order")
+    return time, signal
+
+
 def settle_ns(time, signal, edge_time, final, band, end_time=None):
     """Time in ns from edge_time until the signal last leaves final +/- band.
 
@@ -224,14 +237,7 @@ def settle_ns(time, signal, edge_time, final, band, end_time=None):
     samples on either side of it. A signal that never leaves the band gives 0,
     and one that is still outside at end_time fails.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise MeasureError("settle needs time and signal of the same length, at least 2")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("settle input holds nan or inf")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("settle time is not in order")
+    time, signal = record(time, signal, "settle")
     if not band > 0:
         raise MeasureError("settle band must be positive")
     if end_time is None:

@@ -6,6 +6,7 @@
 
     python3 benches/oplevels.py static     dac_static: DNL, INL, superposition error
     python3 benches/oplevels.py trim       trim: trim code and full-scale error
+    python3 benches/oplevels.py pairs      pairs: pair B's levels against pair A's
 
 Run by signoff as command benches: the corner and sample come from $SIGNOFF_HEADER, the cells
 from $SIGNOFF_NETLIST, and the work is done in $SIGNOFF_DIR. The trim deck at 27 C and 1.2 V is
@@ -41,6 +42,7 @@ import spicerun  # noqa: E402
 import trim as trim_procedure  # noqa: E402
 
 HELD_OUT = [3, 100, 255, 511, 513, 700, 901, 1022]
+PAIR_CODES = [0, 1023]
 GATE_RAIL_FRACTION = 0.1
 FULL_SCALE_A = 4e-3
 NOMINAL_TEMP = 27
@@ -161,7 +163,7 @@ def partial_sweeps(path, pending):
     return found
 
 
-def run_points(folder, name, header, netlist, points, iref, nodesets, extra, raw):
+def run_points(folder, name, header, netlist, points, iref, nodesets, extra, raw, pair="A"):
     table = folder / f"{name}.dat"
     table.unlink(missing_ok=True)
     steps = []
@@ -170,11 +172,12 @@ def run_points(folder, name, header, netlist, points, iref, nodesets, extra, raw
     if raw:
         steps.append(f"set filetype=ascii\nwrite {name}.raw all")
     code, trim_code = points[0]
-    deck = spicerun.op_deck(header, netlist, code, trim_code, iref, "\n".join(steps), nodesets, extra, points=True)
+    deck = spicerun.op_deck(header, netlist, code, trim_code, iref, "\n".join(steps), nodesets, extra, points=True,
+                            pair=pair)
     spicerun.simulate(folder, name, deck, MINUTES)
     if raw:
         (folder / f"{name}.raw").replace(folder / f"{name[:-len('_points')]}.raw")
-    return read_sweep(table, [(code, trim_code, 0) for code, trim_code in points], indexed=False)
+    return read_sweep(table, [(code, trim_code, 0) for code, trim_code in points], indexed=False, pair=pair)
 
 
 def run_sweeps(folder, name, header, netlist, sweeps, iref, nodesets, extra, raw):
@@ -194,17 +197,17 @@ def read_table(path):
     return measure.read_columns(path, columns)
 
 
-def check_row(path, table, row, point, index):
+def check_row(path, table, row, point, index, pair="A"):
     code, trim_code, hold = point
     solved = (table["code"][row], table["trim"][row], table["hold"][row])
     if max(abs(value - wanted) for value, wanted in zip(solved, point)) > 1e-6:
         raise BenchError(f"{path.name}: index {index} ran code, trim code and hold "
                          f"{' '.join(f'{value:g}' for value in solved)}, expected {code} {trim_code} {hold}")
-    check_gates(code, [table[gate][row] for gate in netlists.gate_names()], table["dvdd"][row])
+    check_gates(code, [table[gate][row] for gate in netlists.gate_names()], table["dvdd"][row], pair)
     check_trim(code, trim_code, [table[f"trim{bit}"][row] for bit in range(5)], table["avdd"][row])
 
 
-def read_sweep(path, points, indexed=True):
+def read_sweep(path, points, indexed=True, pair="A"):
     """Levels at the free points of a sweep table, once every row matches its index and code.
 
     Every switch gate and trim pin is checked at every row, held or free. A table of single
@@ -215,20 +218,21 @@ def read_sweep(path, points, indexed=True):
         raise BenchError(f"{path.name}: indices {table['x'].tolist()}, expected 0 to {len(points) - 1}")
     free = []
     for row, point in enumerate(points):
-        check_row(path, table, row, point, row)
+        check_row(path, table, row, point, row, pair)
         if not point[2]:
             free.append(row)
     return table["ioutp"][free], table["ioutn"][free]
 
 
-def check_gates(code, gates, dvdd):
+def check_gates(code, gates, dvdd, pair="A"):
     wrong = []
-    for gate, value, high in zip(netlists.gate_names(), gates, spicerun.expected_gates(code)):
+    for gate, value, high in zip(netlists.gate_names(), gates, spicerun.expected_gates(code, pair)):
         target = dvdd if high else 0.0
         if abs(value - target) > GATE_RAIL_FRACTION * dvdd:
             wrong.append(f"{gate} {value:.3f} V")
     if wrong:
-        raise BenchError(f"code {code}: switch gates off their rail: {', '.join(wrong[:6])}")
+        where = f"code {code}" if pair == "A" else f"code {code} on pair {pair}"
+        raise BenchError(f"{where}: switch gates off their rail: {', '.join(wrong[:6])}")
 
 
 def check_trim(code, trim_code, pins, vdd):
@@ -280,15 +284,33 @@ def trim_bench(iref=None):
     }
 
 
+def pairs_bench(iref=None, trim_code=16):
+    """Levels of codes 0 and 1023 on pair A and on pair B, which put every cell on both sides of both."""
+    iref = iref or spicerun.reference_current()
+    folder, header, netlist, _ = spicerun.environment()
+    nodesets = spicerun.seed_nodesets(folder, header, netlist, trim_code, iref)
+    points = [(code, trim_code) for code in PAIR_CODES]
+    levels = {}
+    for pair in ("A", "B"):
+        ioutp, ioutn = run_points(folder, f"pair_{pair.lower()}_points", header, netlist, points, iref, nodesets, "",
+                                  False, pair)
+        levels[pair] = ioutp - ioutn
+    lsb = (levels["A"][-1] - levels["A"][0]) / (measure.CODES - 1)
+    return {
+        "pair_difference_lsb": float(np.max(np.abs(levels["B"] - levels["A"])) / lsb),
+        "lsb_ua": lsb * 1e6,
+    }
+
+
 def main(arguments):
-    benches = {"static": static_bench, "trim": trim_bench}
+    benches = {"static": static_bench, "trim": trim_bench, "pairs": pairs_bench}
     if not arguments or arguments[0] not in benches:
-        raise SystemExit("usage: oplevels.py static|trim [--iref 100u]")
+        raise SystemExit("usage: oplevels.py static|trim|pairs [--iref 100u]")
     options = {}
     if len(arguments) == 3 and arguments[1] == "--iref":
         options["iref"] = arguments[2]
     elif len(arguments) != 1:
-        raise SystemExit("usage: oplevels.py static|trim [--iref 100u]")
+        raise SystemExit("usage: oplevels.py static|trim|pairs [--iref 100u]")
     try:
         figures = benches[arguments[0]](**options)
     except (BenchError, measure.MeasureError, ValueError) as error:

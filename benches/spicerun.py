@@ -76,6 +76,23 @@ def environment():
     return folder, header, netlist, dvdd
 
 
+def command(name, bench, errors=()):
+    """Runs bench(folder, header, netlist, vdd, dvdd) under signoff and prints its figures.
+
+    Any bench or measurement error ends the command with a non-zero exit and the message.
+    """
+    import measure
+
+    try:
+        folder, header, netlist, dvdd = environment()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = bench(folder, header, netlist, vdd, dvdd)
+    except (BenchError, measure.MeasureError, KeyError, ValueError, *errors) as error:
+        raise SystemExit(f"error: {name}: {error}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+
+
 def reference_current():
     """IREF of the bench sink, 100 uA unless a run sets the parameter iref (signoff sim --at iref=112u)."""
     return os.environ.get("SIGNOFF_IREF", "100u")
@@ -89,26 +106,30 @@ def data_bits(code):
     return unary + [(code >> j) & 1 for j in range(netlists.BINARY)]
 
 
-def q_levels(code, dvdd):
-    """Q[4k] to Q[4k+3] (AP AN BP BN) of every cell, code on pair A."""
+def q_levels(code, dvdd, pair="A"):
+    """Q[4k] to Q[4k+3] (AP AN BP BN) of every cell, code on one pair and the other idle."""
     levels = []
     for bit in data_bits(code):
-        levels += [dvdd * bit, dvdd * (1 - bit), 0.0, 0.0]
+        active = [dvdd * bit, dvdd * (1 - bit)]
+        levels += active + [0.0, 0.0] if pair == "A" else [0.0, 0.0] + active
     return levels
 
 
-def expected_gates(code):
-    return [level > 0 for level in q_levels(code, 1.0)]
+def expected_gates(code, pair="A"):
+    return [level > 0 for level in q_levels(code, 1.0, pair)]
 
 
 # ---------------------------------------------------------------- operating-point deck
-def force_resistors():
-    """Master latch nodes tied to the Q source of the same level (pair B idles with both bits 0)."""
+def force_resistors(pair="A"):
+    """Master latch nodes tied to the Q source of the same level (the idle pair has both bits 0)."""
     lines = ["* master latch states follow the Q sources"]
+    idle = {"mp": "0", "mpb": "DVDD", "mn": "0", "mnb": "DVDD"}
     for k, (name, _) in enumerate(netlists.CELLS):
-        ap, an = f"QS{4 * k}", f"QS{4 * k + 1}"
-        ties = {f"xdrva_{name}": {"mp": ap, "mpb": an, "mn": an, "mnb": ap},
-                f"xdrvb_{name}": {"mp": "0", "mpb": "DVDD", "mn": "0", "mnb": "DVDD"}}
+        first = 4 * k if pair == "A" else 4 * k + 2
+        p, n = f"QS{first}", f"QS{first + 1}"
+        active = {"mp": p, "mpb": n, "mn": n, "mnb": p}
+        ties = {f"xdrva_{name}": active if pair == "A" else idle,
+                f"xdrvb_{name}": idle if pair == "A" else active}
         for driver, nodes in ties.items():
             for node, source in nodes.items():
                 lines.append(f"RF_{driver}_{node} xdut.{driver}.{node} {source} 1k")
@@ -221,11 +242,15 @@ def point_drive(code, trim_code):
             *trim_pins()]
 
 
-def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra="", hold=None, points=False):
+def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra="", hold=None, points=False,
+            pair="A"):
     """An operating-point deck at one code, or a sweep when code, trim_code or hold is a list of points.
 
     With points, the code and trim code are sources that alter moves between single operating points.
+    Pair B takes the code only in single points, since the held points of a sweep move pair A.
     """
+    if pair not in ("A", "B") or (pair == "B" and not points):
+        raise BenchError(f"pair {pair!r} in a sweep; pair B runs single points only")
     gates = " ".join(f"v(xdut.{gate})" for gate in netlists.gate_names())
     drive = point_drive(code, trim_code) if points else code_drive(code, trim_code, hold, nodesets)
     return "\n".join([
@@ -234,12 +259,12 @@ def op_deck(header, netlist, code, trim_code, iref, control, nodesets="", extra=
         f'.include "{netlist}"',
         f'.include "{ROOT}/spice/qsdac.spice"',
         f'.include "{HERE}/fixture.inc"',
-        f'.include "{HERE}/static_drive.inc"',
+        f'.include "{HERE}/static_drive{"" if pair == "A" else "_b"}.inc"',
         *drive,
         f".param iref={iref}",
         "VCLK CLKS 0 0",
         "RCLK CLKS CLK 50",
-        force_resistors(),
+        force_resistors(pair),
         extra,
         nodesets,
         f".options reltol={RELTOL * reltol_scale():.0e} klu gmin=1e-15 rshunt=1e14 itl2=100",

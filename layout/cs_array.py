@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # cs_array.py  draws the MSB current-source array
 # ---------------------------------------------------------------------------
+import json
 import re
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ UNIT_GDS = ROOT / "build" / "layout" / "cs_unit_nmos.gds"
 UNIT_NAME = "cs_unit_nmos"
 SCHEMATIC = ROOT / "spice" / "cs_array.spice"
 OUTPUT = ROOT / "build" / "layout" / "cs_array.gds"
+PROFILE = ROOT / "build" / "layout" / "cs_array_vss.json"
 
 # ---------------------------------------------------------------- layers
 ACTIV = (1, 0)
@@ -291,7 +293,22 @@ def vss_drop(nets, extent):
     voltage = np.linalg.solve(conductance, current)
     high = max(units, key=lambda unit: voltage[unit[1]])
     low = min(units, key=lambda unit: voltage[unit[1]])
-    return (voltage[high[1]] - voltage[low[1]]) * 1e3, high[0], low[0], current.sum()
+    sources = {place: float(voltage[position]) for place, position in units}
+    return (voltage[high[1]] - voltage[low[1]]) * 1e3, high[0], low[0], current.sum(), sources
+
+
+def write_profile(nets, sources):
+    """Mean source voltage of each cell's units at full scale, for the model's gradient term."""
+    cells = {}
+    for place, volts in sources.items():
+        cells.setdefault(nets[place], []).append(volts)
+    missing = [name for name, _ in CELLS if name not in cells]
+    if missing:
+        fail(f"no units of cells {missing} in the VSS profile")
+    data = {"generated": "layout/cs_array.py (make layout); VSS grid estimate at full scale, volts",
+            "unit_current_a": UNIT_CURRENT,
+            "cells": {name: float(np.mean(cells[name])) for name, _ in CELLS}}
+    PROFILE.write_text(json.dumps(data, indent=1) + "\n")
 
 
 # ---------------------------------------------------------------- top cell
@@ -427,7 +444,8 @@ def main():
           f"pitch {COLUMN_PITCH} x {PAIR_PITCH / 2} um, {len(tracks)} drain tracks")
 
     # VSS drop
-    drop, high, low, total = vss_drop(nets, (ring_bottom, ring_top, ring_left, ring_right))
+    drop, high, low, total, sources = vss_drop(nets, (ring_bottom, ring_top, ring_left, ring_right))
+    write_profile(nets, sources)
     print(f"cs_array.py: VSS at {total * 1e3:.2f} mA: worst source difference {drop:.4f} mV, "
           f"between unit (row {high[0]}, column {high[1]}) and unit (row {low[0]}, column {low[1]})")
     if drop > DROP_LIMIT_MV:

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 """Writes the generated netlists and bench includes.
 
-spice/cs_array.spice, spice/qsdac.spice, benches/static_drive.inc, benches/latch_ic.inc and
+spice/cs_array.spice, spice/qsdac.spice, benches/static_drive*.inc, benches/latch_ic.inc and
 benches/stimulus_*.inc are generated: edit this script or benches/stimulus.py, then run
 `make netlists`.
 """
@@ -123,12 +123,14 @@ def data_bit(k):
     return f"(floor(code/{1 << j}) - 2*floor(code/{2 << j}))"
 
 
-def static_drive():
-    lines = banner("static_drive.inc", "decoder outputs for the code on node CODE") + [
+def static_drive(pair="A"):
+    """Q sources for the code on node CODE, on pair A (static_drive.inc) or B (static_drive_b.inc)."""
+    name = "static_drive.inc" if pair == "A" else "static_drive_b.inc"
+    lines = banner(name, f"decoder outputs for the code on node CODE, pair {pair}") + [
         "*",
         "* The static benches hold CLK low, so the drivers' master latches are closed and their",
         "* outputs follow the stored state. The bench sets node CODE to the code in volts, from one",
-        "* source or from a table of a swept index, and the Q sources put that code on pair A, as",
+        "* source or from a table of a swept index, and the Q sources put that code on one pair, as",
         "* the decoder would, through the output resistance of a kit flop. floor() in a B source is",
         "* not exact (floor(31.5) gives 31 - 4e-15), so half a code is added before each floor and",
         "* every bit is a comparison with a half-integer. The levels scale with DVDD, as the sources",
@@ -143,8 +145,12 @@ def static_drive():
             j = k - UNARY
             bit = f"(floor({code}/{1 << j}) - 2*floor({code}/{2 << j}) > 0.5 ? 1 : 0)"
         levels = [f"V = v(DVDD)*{bit}", f"V = v(DVDD)*(1 - {bit})"]
+        active = (0, 1) if pair == "A" else (2, 3)
         for n in range(4):
-            source = f"BQ{4 * k + n} QS{4 * k + n} 0 {levels[n]}" if n < 2 else f"VQ{4 * k + n} QS{4 * k + n} 0 0"
+            if n in active:
+                source = f"BQ{4 * k + n} QS{4 * k + n} 0 {levels[n - active[0]]}"
+            else:
+                source = f"VQ{4 * k + n} QS{4 * k + n} 0 0"
             lines.append(source)
             lines.append(f"RQ{4 * k + n} QS{4 * k + n} Q{4 * k + n} 1k")
     lines.append("")
@@ -179,7 +185,8 @@ def main():
     import stimulus
 
     files = [(ROOT / "spice" / "cs_array.spice", cs_array()), (ROOT / "spice" / "qsdac.spice", qsdac()),
-             (ROOT / "benches" / "static_drive.inc", static_drive()), (ROOT / "benches" / "latch_ic.inc", latch_state())]
+             (ROOT / "benches" / "static_drive.inc", static_drive()),
+             (ROOT / "benches" / "static_drive_b.inc", static_drive("B")), (ROOT / "benches" / "latch_ic.inc", latch_state())]
     files += [(ROOT / "benches" / f"stimulus_{name}.inc", stimulus.include(name, codes))
               for name, codes in stimulus.SEQUENCES.items()]
     stale = []

@@ -2,8 +2,10 @@
 # ---------------------------------------------------------------------------
 # plots.py  datasheet curves from a sign-off run
 # ---------------------------------------------------------------------------
-"""Draws doc/plots/step_tt.png and doc/plots/sine_tt.png from the typical-corner runs of dac_step
-and dac_sine that the last `signoff run` left in build/signoff/qsdac (make plots).
+"""Draws the datasheet's curves from the runs that the last `signoff run` left in
+build/signoff/qsdac (make plots): the step and the 64-sample tone of the transistors at tt, the
+model's INL and DNL with the transistor points of the agreement bench, the model's spectra of the
+worst corner and sample near fs/10 and near Nyquist, and its SFDR against frequency.
 """
 
 import sys
@@ -17,8 +19,12 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import dac  # noqa: E402
 import levels  # noqa: E402
+import params  # noqa: E402
+import spectrum  # noqa: E402
 import stimulus  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "qsdac" / "spec"
@@ -60,10 +66,96 @@ def sine_plot():
     figure.savefig(PLOTS / "sine_tt.png", dpi=80)
 
 
+# ---------------------------------------------------------------- model curves
+def model_runs():
+    """Run folders of the model bench with their figures, {folder name: figures}."""
+    runs = {}
+    for report in sorted((RUNS / "model").glob("*/model.txt")):
+        figures = {}
+        for line in report.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals:
+                figures[name.strip()] = float(value)
+        runs[report.parent.name] = figures
+    if not runs:
+        raise SystemExit(f"plots: no model runs under {RUNS / 'model'}")
+    return runs
+
+
+def linearity_plot():
+    folders = sorted((RUNS / "agreement").glob("tt*"))
+    if not folders:
+        raise SystemExit(f"plots: no agreement runs under {RUNS / 'agreement'}")
+    results = {folder: dac.linearity(params.StaticParams.from_dict(params.read_json(folder / "static.json")))
+               for folder in folders}
+    folder = max(results, key=lambda key: results[key].inl_max)
+    result = results[folder]
+    table = np.loadtxt(folder / "agreement.dat", skiprows=1)
+    codes = np.arange(dac.CODES)
+    figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    axes[0].plot(codes, result.inl, lw=0.8, label="model")
+    axes[0].plot(table[:, 0], table[:, 2], "o", ms=3, mfc="none", label="transistors")
+    axes[0].set_ylabel("INL (LSB)")
+    axes[0].legend(loc="best", fontsize=8)
+    axes[1].plot(codes[1:], result.dnl[1:], lw=0.6)
+    axes[1].set_ylabel("DNL (LSB)")
+    axes[1].set_xlabel("code")
+    axes[0].set_title(f"{folder.name}: model from the cell bench, transistor points at 64 unused codes", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "linearity.png", dpi=80)
+    return folder.name
+
+
+def spectrum_plot(tone):
+    runs = model_runs()
+    worst = min(runs, key=lambda name: runs[name][f"sfdr_{tone}_dbc"])
+    static, dynamic = params.read(RUNS / "model" / worst)
+    cycles = spectrum.TONES[tone]
+    charges = dac.period_charges(static, dynamic, spectrum.tone_codes(cycles))
+    amplitude = spectrum.amplitudes(charges.held, charges.edge)
+    decibels = 20 * np.log10(np.maximum(amplitude, 1e-20) / amplitude[cycles])
+    frequency = np.arange(amplitude.size) * dac.SAMPLE_RATE / 1e6 / spectrum.RECORD
+    figure, axis = plt.subplots(figsize=(7, 3))
+    axis.plot(frequency[1:], decibels[1:], lw=0.5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dBc")
+    axis.set_ylim(-130, 5)
+    axis.set_title(f"model, {worst}, {frequency[cycles]:.2f} MHz tone, SFDR "
+                   f"{runs[worst][f'sfdr_{tone}_dbc']:.1f} dBc", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / f"spectrum_{tone}.png", dpi=80)
+    return worst
+
+
+def frequency_plot(points=16):
+    runs = model_runs()
+    worst = min(runs, key=lambda name: runs[name]["sfdr_fs10_dbc"])
+    nominal = "tt" if "tt" in runs else None
+    figure, axis = plt.subplots(figsize=(7, 3))
+    lowest = spectrum.RECORD // 20
+    cycles_list = sorted({int(cycles) | 1 for cycles in np.linspace(lowest, spectrum.RECORD // 2 - 1, points)})
+    for name in filter(None, (worst, nominal)):
+        sets = dac.mechanisms(*params.read(RUNS / "model" / name))
+        sfdr = [dac.tone_spurs(sets, cycles)["total"].sfdr_dbc for cycles in cycles_list]
+        axis.plot(np.array(cycles_list) * dac.SAMPLE_RATE / 1e6 / spectrum.RECORD, sfdr, "o-", ms=3, label=name)
+    axis.axhline(62, color="0.5", lw=0.8, ls="--")
+    axis.set_xlabel("tone frequency (MHz)")
+    axis.set_ylabel("SFDR (dBc)")
+    axis.legend(loc="best", fontsize=8)
+    axis.set_title("model, 0 dBFS tone, 8,192 samples", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "sfdr_frequency.png", dpi=80)
+    return worst
+
+
 def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
     step_plot()
     sine_plot()
+    print(f"linearity.png: {linearity_plot()}")
+    for tone in spectrum.TONES:
+        print(f"spectrum_{tone}.png: {spectrum_plot(tone)}")
+    print(f"sfdr_frequency.png: {frequency_plot()}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,8 @@
+# ---------------------------------------------------------------------------
+# post_cts.tcl  timing repair against the built clock tree
+# ---------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(DECODER_SDC)
+repair_timing_helper
+detailed_placement

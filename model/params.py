@@ -1,0 +1,186 @@
+# ---------------------------------------------------------------------------
+# params.py  cell parameters of the DAC model
+# ---------------------------------------------------------------------------
+"""Parameters of the DAC model, read from the two files that the cell benches write in their run
+folder: static.json (currents, conductances and loads) and dynamics.json (skew, switching charge,
+output capacitance and noise). Every array is per cell in the order of the floor plan's CELLS, and
+the switches of a cell are in the order AP, AN, BP, BN. Keys that the model does not use are
+allowed, so the benches can record their corner and seed beside the parameters.
+"""
+
+import dataclasses
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from floorplan import CELLS  # noqa: E402
+
+STATIC_FILE = "static.json"
+DYNAMIC_FILE = "dynamics.json"
+CELL_NAMES = [name for name, _ in CELLS]
+UNITS = np.array([units for _, units in CELLS], dtype=float)
+COUNT = len(CELLS)
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- checks
+def _numeric(value):
+    if isinstance(value, np.ndarray):
+        return value.dtype.kind in "iuf"
+    if isinstance(value, (list, tuple)):
+        return all(_numeric(item) for item in value)
+    return isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool)
+
+
+def _array(data, key, shape, rule, source):
+    if key not in data:
+        raise ModelError(f"{source}: key {key!r} missing")
+    value = data[key]
+    where = f"{source}: key {key!r}"
+    if not _numeric(value):
+        raise ModelError(f"{where}: not a number or an array of numbers of shape {shape}")
+    try:
+        array = np.array(value, dtype=float)
+    except ValueError:
+        raise ModelError(f"{where}: ragged, expected shape {shape}") from None
+    if array.shape != shape:
+        raise ModelError(f"{where}: shape {array.shape}, expected {shape}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{where}: holds nan or inf")
+    if rule == "positive" and not np.all(array > 0):
+        raise ModelError(f"{where}: must be positive")
+    if rule == "non-negative" and not np.all(array >= 0):
+        raise ModelError(f"{where}: must not be negative")
+    return array if shape else float(array)
+
+
+def _check_cells(data, source):
+    if "cells" in data and list(data["cells"]) != CELL_NAMES:
+        raise ModelError(f"{source}: key 'cells': order {data['cells']} is not {CELL_NAMES}")
+    if "units" in data and [float(units) for units in data["units"]] != UNITS.tolist():
+        raise ModelError(f"{source}: key 'units': {data['units']} is not {UNITS.astype(int).tolist()}")
+
+
+def _mapping(data, source):
+    if not isinstance(data, dict):
+        raise ModelError(f"{source}: expected a JSON object, found {type(data).__name__}")
+    return data
+
+
+# ---------------------------------------------------------------- parameter sets
+@dataclasses.dataclass(frozen=True)
+class StaticParams:
+    avdd: float
+    r_load: float
+    v_ref: float
+    current_a: np.ndarray
+    current_b: np.ndarray
+    conductance: np.ndarray
+    gradient: np.ndarray
+
+    @classmethod
+    def from_dict(cls, data, source=STATIC_FILE):
+        data = _mapping(data, source)
+        _check_cells(data, source)
+        cell = (COUNT,)
+        return cls(
+            avdd=_array(data, "avdd", (), "positive", source),
+            r_load=_array(data, "r_load", (), "positive", source),
+            v_ref=_array(data, "v_ref", (), "finite", source),
+            current_a=_array(data, "current_a", cell, "positive", source),
+            current_b=_array(data, "current_b", cell, "positive", source),
+            conductance=_array(data, "conductance", cell, "finite", source),
+            gradient=_array(data, "gradient", cell, "finite", source),
+        )
+
+    def to_dict(self):
+        return {field.name: np.asarray(getattr(self, field.name)).tolist()
+                for field in dataclasses.fields(self)}
+
+
+@dataclasses.dataclass(frozen=True)
+class DynamicParams:
+    skew_s: np.ndarray
+    charge_same_c: np.ndarray
+    charge_opposite_c: np.ndarray
+    level_v: np.ndarray
+    c_out_fixed: float
+    c_out_per_unit_on: float
+    c_out_per_unit_off: float
+    noise_a2_hz: float
+
+    @classmethod
+    def from_dict(cls, data, source=DYNAMIC_FILE):
+        data = _mapping(data, source)
+        _check_cells(data, source)
+        level_v = _array(data, "level_v", (2,), "finite", source)
+        if not level_v[0] > level_v[1]:
+            raise ModelError(f"{source}: key 'level_v': {level_v.tolist()} is not [V_high, V_low] "
+                             f"with V_high above V_low")
+        if "c_out_f" not in data:
+            raise ModelError(f"{source}: key 'c_out_f' missing")
+        c_out = _mapping(data["c_out_f"], f"{source}: key 'c_out_f'")
+        return cls(
+            skew_s=_array(data, "skew_s", (COUNT, 4), "finite", source),
+            charge_same_c=_array(data, "charge_same_c", (COUNT, 4, 2), "finite", source),
+            charge_opposite_c=_array(data, "charge_opposite_c", (COUNT, 4, 2), "finite", source),
+            level_v=level_v,
+            c_out_fixed=_array(c_out, "fixed", (), "non-negative", f"{source}: c_out_f"),
+            c_out_per_unit_on=_array(c_out, "per_unit_on", (), "non-negative", f"{source}: c_out_f"),
+            c_out_per_unit_off=_array(c_out, "per_unit_off", (), "non-negative", f"{source}: c_out_f"),
+            noise_a2_hz=_array(data, "noise_a2_hz", (), "non-negative", source),
+        )
+
+    @classmethod
+    def quiet(cls):
+        """No skew, charge, output capacitance or noise."""
+        return cls(np.zeros((COUNT, 4)), np.zeros((COUNT, 4, 2)), np.zeros((COUNT, 4, 2)),
+                   np.array([1.0, 0.0]), 0.0, 0.0, 0.0, 0.0)
+
+    def to_dict(self):
+        return {
+            "skew_s": self.skew_s.tolist(),
+            "charge_same_c": self.charge_same_c.tolist(),
+            "charge_opposite_c": self.charge_opposite_c.tolist(),
+            "level_v": self.level_v.tolist(),
+            "c_out_f": {"fixed": self.c_out_fixed, "per_unit_on": self.c_out_per_unit_on,
+                        "per_unit_off": self.c_out_per_unit_off},
+            "noise_a2_hz": self.noise_a2_hz,
+        }
+
+
+# ---------------------------------------------------------------- files
+def read_json(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such file") from None
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+
+
+def read(folder):
+    """StaticParams and DynamicParams from the two files in folder."""
+    folder = Path(folder)
+    static = StaticParams.from_dict(read_json(folder / STATIC_FILE), str(folder / STATIC_FILE))
+    dynamic = DynamicParams.from_dict(read_json(folder / DYNAMIC_FILE), str(folder / DYNAMIC_FILE))
+    return static, dynamic
+
+
+def write(folder, static, dynamic):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, params in ((STATIC_FILE, static), (DYNAMIC_FILE, dynamic)):
+        (folder / name).write_text(json.dumps(params.to_dict(), indent=1) + "\n")
