@@ -70,9 +70,14 @@ clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- datasheet curves
+# PLOT_RUNS is the spec folder of the runs to draw, build/signoff/qsdac/spec by default, and
+# PLOTS a subset of step, sine and model.
+PLOT_RUNS ?= build/signoff/qsdac/spec
+PLOTS     ?= step sine model
+
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py $(PLOTS) --runs $(PLOT_RUNS)
 
 # ---------------------------------------------------------------- recorded runs outside CI
 # Level benches at ten times tighter reltol, typical corner.

@@ -8,6 +8,7 @@ model's INL and DNL with the transistor points of the agreement bench, the model
 worst corner and sample near fs/10 and near Nyquist, and its SFDR against frequency.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -31,8 +32,8 @@ RUNS = ROOT / "build" / "signoff" / "qsdac" / "spec"
 PLOTS = ROOT / "doc" / "plots"
 
 
-def step_plot():
-    time, columns = levels.load(RUNS / "dac_step" / "tt" / "levels.dat")
+def step_plot(runs):
+    time, columns = levels.load(runs / "dac_step" / "tt" / "levels.dat")
     signal = levels.differential(columns)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
     for axis, sample, pair in zip(axes, (2, 7), ("A", "B")):
@@ -49,8 +50,8 @@ def step_plot():
     figure.savefig(PLOTS / "step_tt.png", dpi=80)
 
 
-def sine_plot():
-    time, columns = levels.load(RUNS / "dac_sine" / "tt" / "levels.dat", ("iavdd", "idvdd"))
+def sine_plot(runs):
+    time, columns = levels.load(runs / "dac_sine" / "tt" / "levels.dat", ("iavdd", "idvdd"))
     record = levels.period_means(time, levels.differential(columns), 1, stimulus.SINE_SAMPLES)
     amplitude = np.abs(np.fft.rfft(record)) / record.size
     amplitude[1:] *= 2
@@ -67,10 +68,10 @@ def sine_plot():
 
 
 # ---------------------------------------------------------------- model curves
-def model_runs():
+def model_runs(runs_folder):
     """Run folders of the model bench with their figures, {folder name: figures}."""
     runs = {}
-    for report in sorted((RUNS / "model").glob("*/model.txt")):
+    for report in sorted((runs_folder / "model").glob("*/model.txt")):
         figures = {}
         for line in report.read_text().splitlines():
             name, equals, value = line.partition(" = ")
@@ -78,14 +79,14 @@ def model_runs():
                 figures[name.strip()] = float(value)
         runs[report.parent.name] = figures
     if not runs:
-        raise SystemExit(f"plots: no model runs under {RUNS / 'model'}")
+        raise SystemExit(f"plots: no model runs under {runs_folder / 'model'}")
     return runs
 
 
-def linearity_plot():
-    folders = sorted((RUNS / "agreement").glob("tt*"))
+def linearity_plot(runs):
+    folders = sorted((runs / "agreement").glob("tt*"))
     if not folders:
-        raise SystemExit(f"plots: no agreement runs under {RUNS / 'agreement'}")
+        raise SystemExit(f"plots: no agreement runs under {runs / 'agreement'}")
     results = {folder: dac.linearity(params.StaticParams.from_dict(params.read_json(folder / "static.json")))
                for folder in folders}
     folder = max(results, key=lambda key: results[key].inl_max)
@@ -106,10 +107,10 @@ def linearity_plot():
     return folder.name
 
 
-def spectrum_plot(tone):
-    runs = model_runs()
+def spectrum_plot(folder, tone):
+    runs = model_runs(folder)
     worst = min(runs, key=lambda name: runs[name][f"sfdr_{tone}_dbc"])
-    static, dynamic = params.read(RUNS / "model" / worst)
+    static, dynamic = params.read(folder / "model" / worst)
     cycles = spectrum.TONES[tone]
     charges = dac.period_charges(static, dynamic, spectrum.tone_codes(cycles))
     amplitude = spectrum.amplitudes(charges.held, charges.edge)
@@ -127,15 +128,15 @@ def spectrum_plot(tone):
     return worst
 
 
-def frequency_plot(points=16):
-    runs = model_runs()
+def frequency_plot(folder, points=16):
+    runs = model_runs(folder)
     worst = min(runs, key=lambda name: runs[name]["sfdr_fs10_dbc"])
     nominal = "tt" if "tt" in runs else None
     figure, axis = plt.subplots(figsize=(7, 3))
     lowest = spectrum.RECORD // 20
     cycles_list = sorted({int(cycles) | 1 for cycles in np.linspace(lowest, spectrum.RECORD // 2 - 1, points)})
     for name in filter(None, (worst, nominal)):
-        sets = dac.mechanisms(*params.read(RUNS / "model" / name))
+        sets = dac.mechanisms(*params.read(folder / "model" / name))
         sfdr = [dac.tone_spurs(sets, cycles)["total"].sfdr_dbc for cycles in cycles_list]
         axis.plot(np.array(cycles_list) * dac.SAMPLE_RATE / 1e6 / spectrum.RECORD, sfdr, "o-", ms=3, label=name)
     axis.axhline(62, color="0.5", lw=0.8, ls="--")
@@ -148,14 +149,28 @@ def frequency_plot(points=16):
     return worst
 
 
+PLOTS_OF = {"step": "dac_step", "sine": "dac_sine", "model": "model"}
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Datasheet curves from recorded runs.")
+    parser.add_argument("plots", nargs="*", default=list(PLOTS_OF), choices=list(PLOTS_OF))
+    parser.add_argument("--runs", type=Path, default=RUNS, help="spec folder of a signoff run or sim")
+    args = parser.parse_args()
+    for plot in args.plots:
+        if not (args.runs / PLOTS_OF[plot]).is_dir():
+            raise SystemExit(f"plots: no {PLOTS_OF[plot]} runs under {args.runs}")
+
     PLOTS.mkdir(parents=True, exist_ok=True)
-    step_plot()
-    sine_plot()
-    print(f"linearity.png: {linearity_plot()}")
-    for tone in spectrum.TONES:
-        print(f"spectrum_{tone}.png: {spectrum_plot(tone)}")
-    print(f"sfdr_frequency.png: {frequency_plot()}")
+    if "step" in args.plots:
+        step_plot(args.runs)
+    if "sine" in args.plots:
+        sine_plot(args.runs)
+    if "model" in args.plots:
+        print(f"linearity.png: {linearity_plot(args.runs)}")
+        for tone in spectrum.TONES:
+            print(f"spectrum_{tone}.png: {spectrum_plot(args.runs, tone)}")
+        print(f"sfdr_frequency.png: {frequency_plot(args.runs)}")
 
 
 if __name__ == "__main__":
