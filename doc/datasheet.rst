@@ -1,6 +1,6 @@
-==============
+===============
 qsdac Datasheet
-==============
+===============
 
 1. Description
 ==============
@@ -15,13 +15,17 @@ two differential pairs of a cell, A and B, take turns: at every falling CLK edge
 switch hands the cell's current to a switch of the other pair, on the side the data selects. Each
 cell therefore makes exactly one transition per sample whatever the code, and the switching error
 of a cell depends only on its present bit. The drivers make the handoff before they break it, so
-one switch of every cell is always on and the tail never collapses.
+one switch of every cell is always on and the tail never collapses. The decoder is delivered as
+synthesisable SystemVerilog and has been placed and routed with the kit's standard cells.
+
+Figures below name the run that made them and say whether they come from the Python model, the
+schematic, or the schematic with the drawn current-source array extracted (capacitance only).
 
 2. Pins
 =======
 
-The macro's pins are listed in the table below. Q[143:0] come from the synthesized decoder, which
-is delivered as SystemVerilog and is not part of the analog netlist.
+The macro's pins are listed in the table below. Q[143:0] come from the decoder, which is placed
+beside the macro and is not part of the analog netlist.
 
 .. list-table::
    :header-rows: 1
@@ -50,27 +54,53 @@ is delivered as SystemVerilog and is not part of the analog netlist.
      - output
      - differential current output, 25 ohm to AVDD on each side
 
-The decoder samples D[9:0] at the rising CLK edge. The code appears at the output at the falling
-edge 1.5 cycles later. An active-low reset holds code 512 on pair A.
+The decoder's own pins are D[9:0] (offset binary, code 512 at mid scale), CLK, RST_N (active low,
+asynchronous; it holds code 512 on pair A) and Q[143:0].
 
-3. Full-scale trim
-==================
+3. Timing
+=========
 
-The trim is a ratio, I_master = 1.25 IREF (117 + TRIM)/133, so the full scale moves from -12.0 %
-at code 0 to +11.3 % at code 31 in steps of 0.75 %. The trim code is found once per part, at 27 C
-and 1.2 V, from one full-scale measurement at code 16 with relative error e:
+The decoder samples D at the rising CLK edge and launches Q at the next rising edge. The drivers'
+master latches take Q while CLK is high and pass it to the switches at the falling edge, so a code
+reaches the output at the falling edge 1.5 cycles after the edge that sampled it. The table gives
+the timing figures and their sources.
 
-    TRIM = clip(round(133 / (1 + e) - 117), 0, 31)
+.. list-table::
+   :header-rows: 1
 
-Errors between -10.1 % and +13.7 % can be trimmed. The code is then held over supply and
-temperature. ``python3 model/trim.py --measured-ma X`` prints the code for a measured full scale.
+   * - Parameter
+     - Value
+     - Source
+   * - Latency, sampling edge to output edge
+     - 1.5 clock cycles (15 ns at 100 MS/s)
+     - decoder and drivers by design; dac_function and dac_step read every code there
+   * - D change window
+     - D changes between 0.1 ns and 2.0 ns after a rising edge and is sampled at the next one
+     - decoder constraints of the OpenROAD flow, met at the slow and fast corners with 5 %
+       derate (setup slack 2.755 ns, hold slack 0.134 ns)
+   * - Q valid before the falling edge
+     - 1.0 ns, with Q held 0.5 ns past it
+     - decoder constraints of the OpenROAD flow (budget of the drivers' master latches)
+   * - CLK falling edge at the pin to the switch gates (DVDD/2)
+     - 509 ps at tt
+     - driver bench (dynamics.py) at tt, schematic, mean of the 144 gates
+   * - CLK falling edge at the pin to the centre of the output step
+     - about 660 ps at tt (509 ps plus 150 ps from gate to current)
+     - driver bench at tt, schematic
+   * - Settling to 0.5 LSB after a 511-to-512 step
+     - 0.76 ns at tt, 1.12 ns worst (ss_cold)
+     - dac_step, extracted array: at tt in the run of commit 10c888e, at the corners in the CI
+       run (section 4)
 
-4. Performance
-==============
+The decoder's reset is asynchronous and must be released clear of a rising CLK edge, as the
+benches do half way to the first rising edge.
 
-The figures below come from the `signoff run` of `.ci/run` at commit 71fec66: the schematic
-blocks with the drawn current-source array extracted, no mismatch unless stated. Figures of the
-Python model are not available yet.
+4. Performance of the transistor circuit
+========================================
+
+The figures below come from the ``signoff run`` of ``.ci/run`` at commit 71fec66: the schematic
+blocks with the drawn current-source array extracted, no mismatch unless stated. The README's table
+of results lists every row of the latest CI run.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +119,7 @@ Python model are not available yet.
      - 0.0003 LSB / 0.73 LSB
    * - Settling to 0.5 LSB, 511 to 512
      - 1.12 ns worst (ss_cold)
-   * - SFDR, 10.9 MHz tone, tt
+   * - SFDR, 10.9 MHz tone, tt, 64 samples
      - 73.0 dBc (ideal sequence 72.8 dBc)
    * - Largest spur of the circuit's own error, tt
      - -79.9 dBc (third harmonic)
@@ -101,11 +131,221 @@ Python model are not available yet.
      - 1.08 to 1.32 V, 0 to 85 C
 
 The SFDR of a 64-sample record sits at the quantisation floor of its codes, so the largest spur
-of the period means less the ideal levels is given beside it. The step response and the spectrum
-of the tone at tt are shown in doc/plots/step_tt.png and doc/plots/sine_tt.png, drawn by
-tools/plots.py from the whole run of commit 9ada3a7 (schematic array).
+of the period means less the ideal levels is given beside it. The step response at tt on the
+extracted array is shown below (dac_step, ``signoff sim`` at commit 10c888e, ``make plots
+PLOTS=step``).
 
-5. Current-source array
+.. image:: plots/step_tt.png
+
+5. Linearity and SFDR from the model
+====================================
+
+5.1 Model
+---------
+
+The Python model (model/dac.py) computes the output of every code and the spectrum of an
+8,192-sample coherent tone at 0 dBFS, near fs/10 (9.998 MHz) and near Nyquist (48.840 MHz), from
+parameters that block benches measure at the same corner and mismatch sample:
+
+* the cell bench (benches/cells.py): the bias, trim DAC and drawn array, expanded in the order of
+  the top netlist so that the units take the whole circuit's mismatch draws, with the cells held
+  by their gates; it gives each cell's current on pair A and on pair B, its output conductance,
+  and the units' gm/ID, which turns the VSS grid's source voltages of the drawn array into each
+  cell's gradient error;
+* the driver bench (benches/dynamics.py): the clock buffer with all 72 drivers and their switch
+  loads gives each gate's timing on each pair; one cell of each size with its own drivers gives the
+  switching charge of a same-side and an opposite-side handoff at the two output levels; an AC run
+  gives the code-dependent output capacitance; .noise of a cell and of the bias gives the output
+  noise, added as a seeded sequence.
+
+The drivers of the driver bench draw their own mismatch for the sample rather than the whole
+circuit's, since expanding the array ahead of them would raise its cost by 60 %, and every cell of
+a size takes its size's charges, with no pair A against pair B difference in charge. The pair
+difference of the model therefore comes from the timing and the cell currents.
+
+The model's INL agrees with the transistors' at 64 codes that no parameter came from: at most
+0.050 LSB over the 4 fixed-seed samples at tt, against a limit of 0.2 LSB (agreement bench,
+``signoff sim`` at commit 10c888e, extracted array). The cell bench's full-scale current lies
+within 0.026 LSB of the whole circuit's in the same runs, which shows the same unit draws; other
+draws would move it by about 0.6 LSB.
+
+5.2 SFDR and linearity over corners
+-----------------------------------
+
+The table gives the worst of the 8 fixed-seed mismatch samples at each corner, from the model
+bench (``signoff sim signoff/qsdac.toml model agreement`` at commit 10c888e, parameters from the
+extracted array and the schematic blocks). Sample 8 is the worst at every corner, because its
+unit draws are the same at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SFDR near fs/10 (dBc), worst / median
+     - SFDR near Nyquist (dBc), worst
+     - Image near Nyquist (dBc), highest
+     - INL / DNL (LSB), worst
+   * - tt
+     - 68.3 / 74.1
+     - 62.1
+     - -75.9
+     - 0.74 / 0.42
+   * - ss_cold
+     - 67.6 / 73.6
+     - 60.8
+     - -73.6
+     - 0.79 / 0.45
+   * - ss_hot
+     - 69.8 / 74.3
+     - 63.4
+     - -75.0
+     - 0.62 / 0.36
+   * - ff_cold
+     - 67.5 / 74.0
+     - 62.0
+     - -78.6
+     - 0.81 / 0.46
+   * - fs_cold
+     - 67.3 / 73.5
+     - 61.2
+     - -75.1
+     - 0.81 / 0.46
+
+The INL and DNL of every code of the sample with the largest INL among the agreement samples are
+shown below with the transistor points of the agreement bench (``make plots PLOTS=model`` from the
+same run).
+
+.. image:: plots/linearity.png
+
+5.3 Spurs by mechanism
+----------------------
+
+Each mechanism was applied alone to matched cells, and its largest spur in the error record is
+listed below beside the total, for the nominal tt parameters and for the worst sample (fs_cold
+sample 8), from the same runs. Near fs/10 static mismatch sets the SFDR, and near Nyquist the
+switching charge joins it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mechanism
+     - tt nominal, fs/10 / Nyquist (dBc)
+     - fs_cold sample 8, fs/10 / Nyquist (dBc)
+   * - static mismatch
+     - none / none
+     - -67.3 / -63.1
+   * - gradient (VSS grid)
+     - -94.9 / -90.8
+     - -94.1 / -89.9
+   * - output impedance
+     - -173.4 / -171.0
+     - -173.4 / -171.0
+   * - driver skew
+     - -103.3 / -99.3
+     - -95.0 / -92.2
+   * - switching charge
+     - -83.5 / -73.9
+     - -83.2 / -73.7
+   * - output capacitance
+     - -128.2 / -124.1
+     - -128.1 / -124.1
+   * - pair A/B difference (image)
+     - -110.2 / -96.4
+     - -94.9 / -86.9
+   * - noise (estimate)
+     - -110.8 / -107.2
+     - -111.4 / -107.8
+   * - total, SFDR
+     - 81.8 / 74.3
+     - 67.3 / 61.2
+
+The spectra of the worst corner and sample near fs/10 and near Nyquist, and the SFDR against
+frequency of the worst sample and of the nominal tt parameters, are shown below (model, same run).
+
+.. image:: plots/spectrum_fs10.png
+
+.. image:: plots/spectrum_nyq.png
+
+.. image:: plots/sfdr_frequency.png
+
+5.4 Yield
+---------
+
+Eight samples show the spread only coarsely, so the yield was estimated with the model over
+larger sets, recorded in the design notes, section 2.8. The table summarises them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - SFDR near fs/10, median / 1st percentile / worst (dBc)
+     - Yield at 62 dBc
+     - INL, DNL worst (LSB)
+   * - 1,000 draws of 2 % unit mismatch on the nominal tt parameters (``make model-yield``)
+     - 72.2 / 63.3 / 61.2
+     - 99.8 %
+     - 1.33, 0.75 (``make model-codes``, synthetic set)
+   * - 100 transistor mismatch samples of the cell bench at tt, static levels
+       (``make model-samples``)
+     - 73.1 / 64.4 / 62.7
+     - 100 % of 100
+     - 1.05, 0.54
+
+6. Power
+========
+
+The supply currents at tt divide as the table shows, from an operating point of the cell bench
+(AVDD branches) and the dac_sine run of the CI at commit 71fec66 (total).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+     - Power at 1.2 V
+   * - AVDD, cell currents into the loads (full scale, either side)
+     - 4.02 mA
+     - 4.82 mW, of which 0.40 mW in the 25 ohm loads
+   * - AVDD, bias and trim DAC, IREF included
+     - 0.32 mA
+     - 0.38 mW
+   * - DVDD, 72 drivers and the clock buffer at 100 MHz
+     - about 0.54 mA
+     - about 0.65 mW
+   * - Total, dac_sine at tt
+     -
+     - 5.85 mW
+
+The decoder's own power is not included.
+
+7. Noise
+========
+
+The output noise is an estimate from .noise of one unary cell and of the bias at tt (driver
+bench, schematic). The bias noise reaches every cell through the mirror and adds coherently, the
+cells' own noise adds in power. The differential output current noise at full scale averages
+6.3e-22 A^2/Hz over 1 to 50 MHz, 177 nA rms in the first Nyquist zone. Against a full-scale tone
+of 2.83 mA rms this is a signal-to-noise ratio of 84 dB, far above the 62 dB of 10-bit
+quantisation. The model adds it as a seeded sequence, and its spur contribution is listed in
+section 5.3.
+
+8. Full-scale trim
+==================
+
+The trim is a ratio, I_master = 1.25 IREF (117 + TRIM)/133, so the full scale moves from -12.0 %
+at code 0 to +11.3 % at code 31 in steps of 0.75 %. Errors between -10.1 % and +13.7 % can be
+trimmed. Each part is trimmed once in production:
+
+1. Apply 1.2 V to AVDD and DVDD at 27 C, draw 100 uA from IREF, and set TRIM to 16.
+2. Hold code 1023 and measure the current into IOUTP, I_FS.
+3. Compute e = I_FS / 4 mA - 1 and TRIM = clip(round(133 / (1 + e) - 117), 0, 31)
+   (``python3 model/trim.py --measured-ma X`` prints it).
+4. Store TRIM in the part's fuses or register; it is held over supply and temperature.
+
+The trim bench follows these steps at every corner and sample, and the model prints the same code
+from its own full-scale current (trim codes 13 to 18 over the corners and samples of section 5.2).
+
+9. Current-source array
 =======================
 
 The 1,024 unit sources of the cells and a ring of dummy units are drawn as one block, cs_array,
@@ -113,8 +353,9 @@ The 1,024 unit sources of the cells and a ring of dummy units are drawn as one b
 four groups of eight units at mirror positions about the array centre, so linear gradients
 cancel, and the thermometer switches the groups in an order chosen so that quadratic gradients do
 not accumulate. The binary cells share the centre group of each quadrant, with L1 and L0 on
-point-symmetric places. The layout is shown in doc/plots/cs_array_layout.png (``make
-layout-plot``).
+point-symmetric places. The layout is shown below (``make layout-plot``).
+
+.. image:: plots/cs_array_layout.png
 
 The table gives the array's figures from ``make layout``, ``make gradients`` and the
 ``signoff run`` of signoff/cs_array.toml (extracted).
@@ -130,8 +371,33 @@ The table gives the array's figures from ``make layout``, ``make gradients`` and
      - 0.085, 0.166, 0.125 LSB
    * - Worst source difference of two units at 4 mA (VSS mesh)
      - 0.141 mV
+   * - Largest cell current error from the VSS grid, at gm/ID 8.2
+     - 0.076 %
    * - Wiring on the worst unary drain net, extracted
      - 70.6 fF (budget 100 fF)
    * - DRC, LVS
      - no violation, 1,156 devices matched
 
+10. Decoder implementation
+==========================
+
+The decoder was placed and routed by the kit's stock OpenROAD flow (flow/run.py) with the
+constraints of section 3. The table gives the figures of its bench (``signoff sim`` of the flow
+bench, commit 10c888e).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Standard cells after synthesis
+     - 418
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - 2.755 ns (slow corner)
+   * - Worst hold slack
+     - 0.134 ns (fast corner, D inputs)
+   * - Routing and antenna violations
+     - 0
+
+Both corners use the platform's single set of parasitics, so slow and fast differ in their cells
+only.

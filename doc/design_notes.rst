@@ -177,6 +177,61 @@ takes out. dac_static then ran through without a restart in 0.95 minutes of CPU 
 trim in 0.43 minutes against 0.55. None of the 26 runs of dac_static and trim in the CI run of
 commit 71fec66 restarted, at any corner or sample.
 
+1.13 A lost make-before-break overlap passes the tail rows
+----------------------------------------------------------
+
+A driver whose late PMOS was drawn as wide as its output PMOS (10 um in place of 0.9 um) turned
+the overlap into a gap of 64 ps at tt in the handoff bench, yet the tail stayed at 0.64 V and every
+handoff row passed. At 2.5 um the overlap was still 14 ps.
+
+Cause. The tail node holds its charge through a gap of tens of picoseconds, so the tail, cascode
+and drain rows see a lost overlap only once the gap is long. The overlap itself was printed by the
+handoff bench but gated by no row.
+
+Fix. Own rows handoff_overlap (every corner) and handoff_overlap_mismatch (ff_cold, 8 samples)
+hold the overlap at 0 ps or more, the make-before-break rule of the design review's R1. The clean
+drivers give 46 ps at least (ff_cold sample 8) and 82 ps at tt. The 10 um driver is kept as a
+planted fault that handoff_overlap catches.
+
+1.14 Pair B was never checked by a static bench
+-----------------------------------------------
+
+The static benches set pair A from the code and hold pair B off, so a slip on pair B alone (a
+swapped gate, a switch drawn without its multiplier) reached no row but dac_function, at 13 CPU
+minutes a corner.
+
+Fix. The pairs bench solves codes 0 and 1023 on pair A and on pair B from the seed solution (single
+operating points, with pair B's master latches tied to its own Q sources), which puts every cell
+on both sides of both pairs. The own row pair_b holds the difference at 0.1 LSB at tt; the clean
+circuit gives 0, the 1-unit cell's pair-B gates swapped give 1 LSB, and switch BP drawn without
+its multiplier 15 LSB. It takes 48 s of CPU alone.
+
+1.15 Skew from current crossings moved with the time step
+---------------------------------------------------------
+
+The first cut of the driver bench timed each cell by the crossing of its output current. Between
+two reltol settings the quarter-point moved by 20 ps.
+
+Cause. Gate-drain feedthrough of about 250 uA and the plateau at half current during the
+make-before-break overlap put the crossing on a shallow slope.
+
+Fix. Each gate's DVDD/2 crossing times the cell, plus an offset for each cell size from the gate
+crossing to the centroid of the differential current step, measured in the one-cell runs of the
+same bench. At reltol_scale 0.1 the skews then moved by at most 1.5 ps.
+
+1.16 The zero-order hold weighted the edge charges
+--------------------------------------------------
+
+The first model weighted every period charge by sinc(f/fs), which put the image of a known pair
+skew 2.3 dB off dt/T sin(pi fin T) near fs/10.
+
+Cause. The skew, switching charge, output-capacitance lag and noise are pulses much shorter than a
+period at its start, so their spectrum is flat, not that of the hold.
+
+Fix. Only the held charge is weighted by the hold (with its half-period delay). The image of a
+pair skew then lands within 0.14 dB of the formula near fs/10 and 1/sinc(fin/fs) above it near
+Nyquist, about 3.6 dB at 48.84 MHz, both checked by tests in both signs.
+
 2. Recorded runs
 ================
 
@@ -477,3 +532,73 @@ capacitance extraction (2,914 fF of wiring, 6 s), the row drain_excess met at ev
 (70.3 fF to 70.6 fF of wiring on the worst unary drain, extracted), and the planted drain overrun
 caught by LVS (5 s). The density and antenna rules were not run. Every whole-circuit bench of
 signoff/qsdac.toml simulates the extracted array since the array got its layout key there.
+
+2.8 Model records
+-----------------
+
+The model bench and the agreement bench were run with ``signoff sim signoff/qsdac.toml model
+agreement -j 5`` at commit 10c888e over every corner and sample of their rows (40 model runs, 4
+agreement runs, extracted array with schematic blocks): 32.4 minutes of CPU in all, 7.0 minutes of
+wall time. Every row was met. sfdr was lowest at fs_cold sample 8 (67.3 dBc) and sfdr_nyquist at
+ss_cold sample 8 (60.8 dBc); sample 8 is the worst at every corner because its unit draws do not
+change with the corner. model_inl lay between 0.031 and 0.050 LSB over the 4 samples, and the
+cell bench's full-scale current within 0.015 to 0.026 LSB of the whole circuit's. One model run
+alone at tt took 35 s of CPU (cell bench 8 s, driver bench 26 s, the model 1 s), and one agreement
+run 65 s.
+
+The longer records below were made at commit 15bc1a9 (model, Python, with the parameters named).
+
+* ``make model-yield MODEL_PARAMS=<model run at tt, no mismatch>``: 1,000 draws of 2 % unit
+  mismatch on the nominal tt parameters gave SFDR near fs/10 of 72.2 dBc median, 63.3 dBc at the
+  1st percentile, 61.2 dBc worst, a yield of 99.8 % at 62 dBc; static mismatch alone gave 72.5,
+  63.4 and 61.4 dBc. The architecture's 71 and 61.9 dBc came from the 64-sample record, whose own
+  quantisation floor is 72.8 dBc; the same draws on that record give 70.1 and 62.9 dBc.
+* ``make model-samples``: the cell bench at tt over 100 transistor mismatch samples, each then
+  through the model's static levels, gave INL of 0.52 LSB median and 1.05 LSB worst, DNL of 0.33
+  and 0.54 LSB, and SFDR of the static levels near fs/10 of 73.1 dBc median, 64.4 dBc at the 1st
+  percentile and 62.7 dBc worst; no sample missed a limit.
+* ``make model-codes``: INL and DNL of all 1,024 codes over 1,000 draws of 2 % unit mismatch on
+  the synthetic set of model/sweeps.py gave 1.33 LSB and 0.75 LSB worst, none over a limit.
+* ``make model-frequency MODEL_PARAMS=<model run at tt, no mismatch>``: SFDR falls from 83.0 dBc
+  at 5.0 MHz to 74.1 dBc at 50.0 MHz, limited at every frequency by the switching charge, whose
+  spur rises from -88.5 to -73.6 dBc; the image stays below -101 dBc.
+
+2.9 Planted faults
+------------------
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project. The
+table lists what catches each and what it did when it was made, by hand in a copy or through
+signoff at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Seen at tt
+   * - switch BP drawn without its multiplier in every cell
+     - pair_b
+     - pair_difference_lsb 15.2; the model's SFDR near fs/10 fell from 81.8 to 38.8 dBc,
+       all of it the pair A/B image
+   * - the 1-unit cell's pair-B gates swapped in the top (design review R10)
+     - pair_b
+     - pair_difference_lsb 1.0
+   * - the late PMOS of every driver as wide as its output PMOS
+     - handoff_overlap
+     - overlap -64 ps
+   * - the sample's cell currents replaced by nominal ones in the model (R17)
+     - model_inl
+     - inl_error_lsb 0.49 and 0.44 at samples 1 and 2, against 0.050 and 0.034
+   * - the decoder's phase register loads itself
+     - decoder_bench
+     - 220,898 failures
+   * - the array schematic's unit 5 % wide (R3)
+     - LVS of cs_array
+     - caught by LVS in a signoff run of signoff/cs_array.toml
+   * - the drain lines of the array one column long (earlier)
+     - LVS of cs_array
+     - caught by LVS
+
+The width error of R3 is planted in the schematic generator, since the drawn array has one unit
+PCell for every unit. The whole-circuit benches simulate the extracted drawn array, so a
+schematic slip in the array reaches them only through LVS, which catches it.

@@ -47,7 +47,10 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - dac_static reads output levels at 38 isolating codes, builds all 1,024 codes by
        superposition and checks 8 held-out codes directly.
      - dac_static prints superposition_lsb (own row superposition, at most 0.05 LSB, at most
-       1.6e-4 LSB at the corners); the planted 5 % width error is not built yet (pending)
+       1.6e-4 LSB at the corners); the model reads cell currents at the cells of a cell bench
+       (benches/cells.py). The planted 5 % width error sits in the array's schematic generator,
+       since the drawn array has one unit PCell, and LVS of cs_array catches it (design notes,
+       section 2.9)
    * - R4
      - Extracted array, corners and faults add up to about 42 minutes of CI on 8 cores.
      - blocks the CI aim
@@ -70,8 +73,9 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - blocks the specification
      - Agreement over 4 mismatch samples at 64 unused codes, with the model's parameters from
        block benches of the same sample (changed by R17).
-     - not built yet (the model and the agreement bench are pending); the planted model fault
-       is the slip of R17, the sample's currents replaced by nominal ones
+     - row model_inl over 4 samples at tt: 0.031 to 0.050 LSB (``signoff sim`` at commit
+       10c888e, extracted array); the planted model fault (R17) gave 0.44 and 0.49 LSB at
+       samples 1 and 2; dropping g_k moved the agreement by under 0.001 LSB, so it is not planted
    * - R7
      - A 64-sample, 7-cycle ideal 10-bit tone gives 65.7 to 72.8 dBc depending on its phase.
      - costs margin
@@ -98,7 +102,9 @@ it. Where the covering part is not built yet, the finding is also listed in sign
      - minor
      - Threshold 0.5 LSB at the tight tolerance, and a sequence that puts every cell on both sides
        of both pairs.
-     - dac_function sequence and threshold; the planted swap is not built yet (pending)
+     - dac_function sequence and threshold; the pairs bench and own row pair_b at tt (codes 0
+       and 1023 on each pair), which caught the planted swap at 1.0 LSB against 0.1 (design notes,
+       sections 1.14 and 2.9)
 
 A note on noise was raised as well and counted as no fault. The bias chain's noise reaches every
 cell through the mirror gain of 32, and VBN is filtered for that reason.
@@ -176,14 +182,20 @@ transistor row on the schematic. The findings are numbered on from the first tab
      - blocks the specification
      - The model takes its parameters from block benches of the same corner and sample, and
        the planted model fault replaces the sample's currents with nominal ones.
-     - not built yet: the model, the agreement bench and the model fault are pending
+     - the model bench takes its parameters from the cell bench and the driver bench of the same
+       corner and sample, checks the corner and seed recorded in both parameter files, and names
+       them in its report; the cell bench's full scale lies within 0.026 LSB of the whole
+       circuit's, which shows the same unit draws; the planted model fault fails model_inl
    * - R18
      - A model whose charge and skew terms are the same for every cell is linear in the data,
        so it can show no harmonic from them.
      - costs margin
      - Charge and skew per cell and per pair, at the output levels of the code, and a table of
        spurs by mechanism.
-     - not built yet: the model is pending
+     - the model bench prints each mechanism's spur alone beside the total (datasheet, section
+       5.3); skew per gate and pair from the driver bench, charge per cell size at two output
+       levels; tests in which matched charges give no harmonic and one mechanism changes only its
+       own line
    * - R19
      - A continuation can carry one wrong latch state into every point, where superposition
        shows nothing.
@@ -200,4 +212,7 @@ transistor row on the schematic. The findings are numbered on from the first tab
        error spur (error_spur_dbc); the model will carry skew and charge per pair.
      - measurement tests: a pair skew gives the image of the formula in both signs; dac_sine at
        tt printed an image of -96.9 dBc and an error spur of -80.1 dBc (commit 56c3f40, extracted
-       array); the model's part is pending
+       array); the model carries skew per gate and pair and the cells' pair currents, and prints
+       the image: at most -73.6 dBc near Nyquist over every corner and sample (commit 10c888e); a
+       test sets a pair skew and finds the image of the formula in both signs. Charge per pair is
+       not carried, since the driver bench measures charge per cell size

@@ -83,7 +83,9 @@ The project needs these tools on the path.
 | `signoff` | the project's sign-off command; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE and d_cosim | every circuit bench |
 | Icarus Verilog 13 | the decoder, its testbench, and the decoder inside ngspice |
-| Python 3 with numpy, pytest and gdstk | benches' measurements, netlist generators, the array's layout script, tests |
+| Python 3 with numpy, pytest and gdstk | benches' measurements, the model, netlist generators, the array's layout script, tests |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and Yosys | the decoder placed and routed, the flow bench |
+| matplotlib (`make plots` installs it) | the datasheet's curves, outside CI |
 | KLayout | the kit's unit PCell, drawn once, and the layout plot |
 | IHP SG13G2 under `$PDK_ROOT` | device models, PCells, DRC and LVS rules |
 
@@ -105,8 +107,10 @@ switching order), `make rtl-test` (the decoder testbench). The recorded runs out
 `make tight` and `make tight-sine` (the level-reading benches at ten times tighter reltol),
 `make sine-single` (the tone as one run, against which the segments of dac_sine are compared),
 `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and
-passives) and `make trim-iref` (the trim with IREF off nominal); their results are in the design
-notes.
+passives), `make trim-iref` (the trim with IREF off nominal), and the model's long records: `make
+model-yield` (SFDR near fs/10 over 1,000 draws of unit mismatch), `make model-samples` (the cell
+bench over 100 transistor mismatch samples), `make model-codes` and `make model-frequency`; their
+results are in the design notes. `make plots` draws the datasheet's curves from a run folder.
 
 ## Repository
 
@@ -116,8 +120,9 @@ notes.
 | layout/ | cs_array.py (gdstk) draws the array from the floor plan; unit_pcell.py draws the kit's unit PCell |
 | rtl/, tb/ | decoder.sv and its self-checking testbench |
 | benches/ | ngspice decks, their stimuli and the measurement scripts |
-| model/ | the trim procedure |
+| model/ | the Python model (equations, parameter files, spectrum, long records) and the trim procedure |
+| flow/ | the decoder through the kit's OpenROAD flow: configuration, constraints and run script |
 | signoff/ | the locked limits, the configurations of the macro (qsdac.toml) and of the drawn array (cs_array.toml), and the pending list |
 | tests/ | measurement tests; cases/ holds inputs written here, faults/ the planted faults |
-| doc/ | design review, design notes |
+| doc/ | datasheet, design review, design notes, and the datasheet's plots |
 | tools/ | floor plan and switching order, netlist generator, device tables |
