@@ -77,7 +77,7 @@ the timing figures and their sources.
    * - D change window
      - D changes between 0.1 ns and 2.0 ns after a rising edge and is sampled at the next one
      - decoder constraints of the OpenROAD flow, met at the slow and fast corners with 5 %
-       derate (setup slack 2.755 ns, hold slack 0.134 ns)
+       derate (setup slack 2.755 ns, hold slack 0.134 ns, CI run of commit c82b82b)
    * - Q valid before the falling edge
      - 1.0 ns, with Q held 0.5 ns past it
      - decoder constraints of the OpenROAD flow (budget of the drivers' master latches)
@@ -89,8 +89,8 @@ the timing figures and their sources.
      - driver bench at tt, schematic
    * - Settling to 0.5 LSB after a 511-to-512 step
      - 0.76 ns at tt, 1.12 ns worst (ss_cold)
-     - dac_step, extracted array: at tt in the run of commit 10c888e, at the corners in the CI
-       run (section 4)
+     - dac_step, extracted array: at tt in a run of commit 10c888e, at the corners in the CI
+       run of commit c82b82b (section 4)
 
 The decoder's reset is asynchronous and must be released clear of a rising CLK edge, as the
 benches do half way to the first rising edge.
@@ -98,9 +98,9 @@ benches do half way to the first rising edge.
 4. Performance of the transistor circuit
 ========================================
 
-The figures below come from the ``signoff run`` of ``.ci/run`` at commit 71fec66: the schematic
+The figures below come from the ``signoff run`` of ``.ci/run`` at commit c82b82b: the schematic
 blocks with the drawn current-source array extracted, no mismatch unless stated. The README's table
-of results lists every row of the latest CI run.
+of results lists every row of that run.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +174,9 @@ draws would move it by about 0.6 LSB.
 
 The table gives the worst of the 8 fixed-seed mismatch samples at each corner, from the model
 bench (``signoff sim signoff/qsdac.toml model agreement`` at commit 10c888e, parameters from the
-extracted array and the schematic blocks). Sample 8 is the worst at every corner, because its
-unit draws are the same at every corner.
+extracted array and the schematic blocks). The CI run at commit c82b82b printed the same worst
+figures. Sample 8 is the worst at every corner, because its unit draws are the same at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +296,8 @@ larger sets, recorded in the design notes, section 2.8. The table summarises the
 ========
 
 The supply currents at tt divide as the table shows, from an operating point of the cell bench
-(AVDD branches) and the dac_sine run of the CI at commit 71fec66 (total).
+at commit 10c888e (AVDD branches) and the supply currents of the dac_sine run in the CI at commit
+c82b82b, averaged over the tone (extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -309,14 +311,19 @@ The supply currents at tt divide as the table shows, from an operating point of 
    * - AVDD, bias and trim DAC, IREF included
      - 0.32 mA
      - 0.38 mW
+   * - AVDD in all, during the tone
+     - 4.33 mA
+     - 5.20 mW
    * - DVDD, 72 drivers and the clock buffer at 100 MHz
-     - about 0.54 mA
-     - about 0.65 mW
+     - 0.57 mA
+     - 0.69 mW
    * - Total, dac_sine at tt
      -
      - 5.85 mW
 
-The decoder's own power is not included.
+The branch currents are averaged over each segment's tone periods and add up to 5.89 mW, while
+the bench's own figure over the 64 periods of the record is 5.85 mW. The decoder's own power is
+not included.
 
 7. Noise
 ========
@@ -382,8 +389,8 @@ The table gives the array's figures from ``make layout``, ``make gradients`` and
 ==========================
 
 The decoder was placed and routed by the kit's stock OpenROAD flow (flow/run.py) with the
-constraints of section 3. The table gives the figures of its bench (``signoff sim`` of the flow
-bench, commit 10c888e).
+constraints of section 3. The table gives the figures of its bench in the CI run at commit
+c82b82b.
 
 .. list-table::
    :header-rows: 1

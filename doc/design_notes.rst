@@ -329,6 +329,18 @@ time points from 4,276 to 3,911, but the analysis took 522 s against 524 s, beca
 time of an iteration rose from 27.7 ms to 29.0 ms, and it was not kept. The budget of
 30 minutes and 130 minutes of CPU stays unmet on this machine and is listed in signoff/pending.
 
+The model, the agreement, the flow, the pairs bench, the overlap rows and five planted faults
+were then added (commits 10c888e to c82b82b). One run alone at tt takes 35 s of CPU for the model
+bench (40 runs in CI), 65 s for the agreement bench (4 runs), 48 s for the pairs bench, and about
+2.1 minutes for the flow bench. ``.ci/run`` in a fresh clone of commit c82b82b, with an empty HOME
+on an otherwise idle machine, took 32.1 minutes and 211.1 minutes of CPU (user 209.0, system 2.1):
+pytest 69 s, signoff/cs_array.toml under a minute, and signoff/qsdac.toml 25.7 minutes for its 27
+rows and 4.5 minutes for its five faults, ending in SIGNOFF PASS. It took less CPU than the three
+runs above although it ran more, which shows again that the CPU of one CI run cannot judge a
+change. It meets the 40 minutes that the design review's R16 sets with the model, agreement, flow
+and faults in, and misses the 180 minutes of CPU of R23, which that review already judged out of
+reach on this machine; both stay in signoff/pending under ci-time.
+
 2.2 Tighter tolerance
 ---------------------
 

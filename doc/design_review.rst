@@ -174,7 +174,8 @@ transistor row on the schematic. The findings are numbered on from the first tab
      - one whole CI run in a clean clone, timed and recorded in the design notes, section 2.1:
        34 minutes and 229 CPU-minutes on an idle machine whose Newton iteration of the whole
        circuit costs 1.5 times the budget machine's, so the budget is not met (pending, three
-       attempts recorded)
+       attempts recorded); with the model, agreement, flow and five faults in, 32.1 minutes
+       (at most 40) and 211 CPU-minutes (commit c82b82b)
    * - R17
      - With cell currents read from the whole-circuit run that it is compared with, the
        model's INL cannot move by more than 0.001 LSB when a term is dropped, so the agreement

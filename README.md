@@ -34,15 +34,17 @@ ratio trim sets the full scale over -12 % to +11.3 % in steps of 0.75 %.
 ## Results
 
 The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run`
-printed it, in a fresh clone of commit 71fec66 (34 minutes, 229 minutes of CPU, on an otherwise
-idle 8-core machine). Every whole-circuit figure comes from the schematic
+printed it, in a fresh clone of commit c82b82b with an empty HOME (32.1 minutes, 211 minutes of
+CPU, on an otherwise idle 8-core machine). Every whole-circuit figure comes from the schematic
 with the drawn current-source array extracted (capacitance only) in place of its schematic; the
 handoff figures come from the schematic alone, since the handoff bench holds one cell and its own
-unit sources. Worst is the worst value over the five corners, or over the eight fixed-seed
-mismatch samples for the rows named mismatch. The run ended with `SIGNOFF OPEN`: every row that
-failed is in signoff/pending. signoff/cs_array.toml, the drawn array alone, ended with `SIGNOFF
-PASS` in the same run: no DRC violation, an LVS match of 1,156 devices, the row drain_excess at
-70.6 fF (at most 100 fF, ss_hot, extracted) and the planted layout fault caught by LVS.
+unit sources. The model rows come from the Python model with its parameters from the cell and
+driver benches of the same corner and sample (extracted array, schematic blocks). Worst is the
+worst value over the five corners, or over the fixed-seed mismatch samples where the row has
+them. Both configurations ended with `SIGNOFF PASS`: signoff/qsdac.toml with every row met and
+its five planted faults caught, and signoff/cs_array.toml, the drawn array alone, with no DRC
+violation, an LVS match of 1,156 devices, the row drain_excess at 70.6 fF (at most 100 fF) and
+its two planted faults caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -52,27 +54,40 @@ PASS` in the same run: no DRC violation, an LVS match of 1,156 devices, the row 
 | dnl_mismatch | at most 0.8 | 0.40036 | LSB | tt sample 5 | met, extracted array |
 | inl | at most 1.5 | 0.00032 | LSB | ss_hot | met, extracted array |
 | inl_mismatch | at most 1.5 | 0.72785 | LSB | tt sample 8 | met, extracted array |
-| settle | at most 5 | 1.1160 | ns | ss_cold | met, extracted array |
+| settle | at most 5 | 1.1162 | ns | ss_cold | met, extracted array |
 | fs_trimmed | at most 3 | 0.60309 | % | ff_cold | met, extracted array |
 | fs_trimmed_mismatch | at most 3 | 0.31966 | % | tt sample 1 | met, extracted array |
 | fs_untrimmed (stretch) | no limit | 0.51292 | % | tt | measured, extracted array (stretch) |
 | power | at most 12 | 5.8456 | mW | tt | met, extracted array |
-| sfdr (model) | at least 62 | - | dBc | - | not measured (pending) |
-| sfdr_nyquist (model, stretch) | at least 58 | - | dBc | - | not measured (pending) (stretch) |
-| model_inl | at most 0.2 | - | LSB | - | not measured (pending) |
-| decoder_bench | at most 0 | 0 | count | tt | met |
-| decoder_reset | at most 0 | 0 | count | tt | met |
-| flow_setup | at least 0 | - | ns | - | not measured (pending) |
-| flow_hold | at least 0 | - | ns | - | not measured (pending) |
-| flow_route | at most 0 | - | count | - | not measured (pending) |
+| sfdr | at least 62 | 67.349 | dBc | fs_cold sample 8 | met, model |
+| sfdr_nyquist (stretch) | at least 58 | 60.825 | dBc | ss_cold sample 8 | met, model (stretch) |
+| model_inl | at most 0.2 | 0.05024 | LSB | tt sample 1 | met, model against extracted array |
+| decoder_bench | at most 0 | 0 | count | - | met, logic simulation |
+| decoder_reset | at most 0 | 0 | count | - | met, logic simulation |
+| flow_setup | at least 0 | 2.7552 | ns | slow corner | met, routed decoder |
+| flow_hold | at least 0 | 0.1336 | ns | fast corner | met, routed decoder |
+| flow_route | at most 0 | 0 | count | - | met, routed decoder |
 | handoff_tail | at least 0.42 | 0.48988 | V | ss_cold | met on the schematic |
 | handoff_drain | at least 0.2 | 0.26959 | V | ff_cold | met on the schematic |
 | handoff_cascode | at least 0.12 | 0.18535 | V | ss_cold | met on the schematic |
+| handoff_overlap | at least 0 | 53.547 | ps | ff_cold | met on the schematic |
 | handoff_tail_mismatch | at least 0.42 | 0.48673 | V | ss_cold sample 2 | met on the schematic |
 | handoff_drain_mismatch | at least 0.2 | 0.26684 | V | ff_cold sample 7 | met on the schematic |
+| handoff_overlap_mismatch | at least 0 | 45.785 | ps | ff_cold sample 8 | met on the schematic |
 | handoff_cascode_mismatch | at least 0.12 | 0.18222 | V | ss_cold sample 3 | met on the schematic |
 | superposition | at most 0.05 | 0.00008 | LSB | ss_hot | met, extracted array |
+| pair_b | at most 0.1 | 0 | LSB | tt | met, extracted array |
 | unary_sigma (stretch) | no limit | 0.33761 | % | tt, mean of 8 samples | measured, extracted array (stretch) |
+
+The planted faults of signoff/qsdac.toml and what caught them in that run are listed below.
+
+| Fault | Caught by | Figure |
+|---|---|---|
+| decoder's phase register loads itself | decoder_bench | 220,898 failures |
+| switch BP of every cell drawn without its multiplier | pair_b | 15.2 LSB |
+| the 1-unit cell's pair-B gates swapped in the top | pair_b | 1.0 LSB |
+| every driver's late PMOS as wide as its output PMOS | handoff_overlap | -88.4 ps (fs_cold) |
+| the model's cell currents replaced by nominal ones | model_inl | 0.49 LSB (tt sample 1) |
 
 ## Tools
 
