@@ -83,10 +83,11 @@ the timing figures and their sources.
      - decoder constraints of the OpenROAD flow (budget of the drivers' master latches)
    * - CLK falling edge at the pin to the switch gates (DVDD/2)
      - 509 ps at tt
-     - driver bench (dynamics.py) at tt, schematic, mean of the 144 gates
+     - driver bench (dynamics.py) of the model run at tt, commit 15bc1a9, schematic, mean of
+       the 144 gates
    * - CLK falling edge at the pin to the centre of the output step
      - about 660 ps at tt (509 ps plus 150 ps from gate to current)
-     - driver bench at tt, schematic
+     - the same run, schematic
    * - Settling to 0.5 LSB after a 511-to-512 step
      - 0.76 ns at tt, 1.12 ns worst (ss_cold)
      - dac_step, extracted array: at tt in a run of commit 10c888e, at the corners in the CI
@@ -329,7 +330,7 @@ not included.
 ========
 
 The output noise is an estimate from .noise of one unary cell and of the bias at tt (driver
-bench, schematic). The bias noise reaches every cell through the mirror and adds coherently, the
+bench of the model run at tt, commit 15bc1a9, schematic). The bias noise reaches every cell through the mirror and adds coherently, the
 cells' own noise adds in power. The differential output current noise at full scale averages
 6.3e-22 A^2/Hz over 1 to 50 MHz, 177 nA rms in the first Nyquist zone. Against a full-scale tone
 of 2.83 mA rms this is a signal-to-noise ratio of 84 dB, far above the 62 dB of 10-bit
