@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists netlists-check gradients tables sim test check pending plots tight tight-sine sine-single crossings trim-iref layout layout-plot clean \
-        model-yield model-codes model-frequency model-samples
+        model-yield model-codes model-frequency model-samples model-compare decap supply cost
 
 all: deps netlists-check rtl layout
 
@@ -96,7 +96,7 @@ tight-sine: all
 # with: python3 benches/levels.py compare RUN_FOLDER/levels.dat SEGMENTS_FOLDER
 sine-single: all
 	@mkdir -p build
-	printf 'include = "signoff/qsdac.toml"\nname = "qsdac"\npatience = 3\n\n[[bench]]\nname = "dac_sine_single"\ncommand = "python3 benches/transient.py sine-single"\ncell = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf"]\nminutes = 120\n' > build/sine-single.toml
+	printf 'include = "signoff/qsdac.toml"\nname = "qsdac"\npatience = 3\n\n[[bench]]\nname = "dac_sine_single"\ncommand = "python3 benches/transient.py sine-single"\ncell = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf", "decap"]\nminutes = 120\n' > build/sine-single.toml
 	$(SIGNOFF) sim build/sine-single.toml dac_sine_single --corner tt --samples 0 --out build/sine-single
 
 # Each block's shortest bench at the crossings that the specification's ranges allow: slow
@@ -137,6 +137,41 @@ model-codes:
 
 model-frequency:
 	$(PYTHON) model/sweeps.py frequency $(MODEL_PARAMS)
+
+# RUN names the folder of a signoff run for the records below that read one.
+RUN ?= build/signoff/qsdac
+
+# Newton iterations, time points and CPU of every ngspice run of a signoff run folder.
+cost:
+	$(PYTHON) tools/cost.py $(RUN)
+
+# ---------------------------------------------------------------- supplies, recorded outside CI
+# Capacitance and gate leakage of the decoupling cell at tt, ff_cold and ss_hot.
+decap: all
+	$(SIGNOFF) sim signoff/qsdac.toml decap --out build/decap
+
+# The tone at tt with the draws of the eighth CI sample, behind 1 nH and 0.5 ohm on AVDD, DVDD
+# and VSS and again with ideal supplies. Droop and difference spectrum in supply.txt.
+supply: all
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/qsdac.toml"' 'name = "qsdac"' '[[bench]]' 'name = "supply"' \
+	  'command = "python3 benches/supply.py"' \
+	  'cell = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf", "decap"]' 'minutes = 300' \
+	  > build/supply.toml
+	$(SIGNOFF) sim build/supply.toml supply --corner tt --out build/supply/run
+
+# ---------------------------------------------------------------- model against transistors
+# The model against the transistor records of a signoff run: dac_step at tt, ss_cold and ff_cold,
+# dac_sine's error spur at tt and dac_static's eight tt samples. The run has the model only with
+# mismatch, so the nominal model runs of the three corners are made beside it when missing.
+COMPARE_CORNERS := tt ss_cold ff_cold
+
+model-compare:
+	@for corner in $(COMPARE_CORNERS); do \
+	  test -f $(RUN)/nominal/$$corner/spec/model/$$corner/dynamics.json || \
+	    $(SIGNOFF) sim signoff/qsdac.toml model --corner $$corner --samples 0 --out $(RUN)/nominal/$$corner || exit 1; \
+	done
+	$(PYTHON) model/compare.py $(RUN) --nominal $(RUN)/nominal
 
 # Cell currents of 100 transistor mismatch samples at tt (the cell bench alone), then the INL,
 # DNL and static SFDR of each through the model.

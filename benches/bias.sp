@@ -174,6 +174,7 @@ echo "vcas_v = $&vcas_v"
 echo "iref_pin_v = $&iref_pin_v"
 echo "iref_ua = $&iref_ua"
 echo "bias_power_mw = $&bias_power_mw"
+rusage all
 .endc
 
 .end

@@ -1,6 +1,6 @@
 dac_step whole circuit through the decoder
 * ---------------------------------------------------------------------------
-* dac_step.sp  settling of the 511-to-512 step on each pair
+* dac_step.sp  carry, plain step and handoff on each pair
 * ---------------------------------------------------------------------------
 
 .param code=512 trim_code=16 iref=100u
@@ -25,7 +25,7 @@ RCLK CLKS CLK 50
 
 .control
 run
-wrdata levels.dat i(vsensep) i(vsensen)
+wrdata levels.dat i(vsensep) i(vsensen) v(clk)
 .endc
 
 .end

@@ -27,9 +27,10 @@ sizes         One cell of each size (32, 1, 2, 4, 8 and 16 units) with its own t
               one unit device of m = units, on the VBN and VCAS of the small_signal run. The
               clock buffer carries the clock inputs of the other 60 drivers as the handoff
               bench does. Each output of each cell reaches its held level through its own
-              0 V source. Four falling edges hand the current AP-BP-AN-BN-AP, which makes a
-              same-side and an opposite-side handoff into each side, once with P at AVDD and N
-              at AVDD - 0.1 V and once the other way round.
+              0 V source, whose current is integrated in the deck. A lead edge hands the
+              current from BN to AP, and four measured falling edges then hand it
+              AP-BP-AN-BN-AP, which makes a same-side and an opposite-side handoff into each
+              side, once with P at AVDD and N at AVDD - 0.1 V and once the other way round.
 
 Budget and draws. The bench must stay within 0.6 CPU-minute at tt. An earlier cut of the array
 run that expanded the current-source array ahead of the drivers, for the whole circuit's draws,
@@ -41,8 +42,9 @@ own mismatch again, so the charges are a size's, not a cell's: every cell of a s
 size's charges, and every switch of a side takes the side's value, since a pair A against pair B
 difference drawn in the sizes run would belong to another circuit. Pair A against pair B timing
 comes from the array run alone. Every transient runs at reltol 1e-3 times reltol_scale, and at
-tt a run at reltol_scale 0.1 moved the skews by up to 1.5 ps, delay_s by 3.0 ps and the charges
-by up to 0.14 fC.
+tt a run at reltol_scale 0.1 moved the skews by up to 1.5 ps and delay_s by 3.0 ps. With the
+charges integrated in the deck, the sizes run alone at reltol_scale 0.1 moved its charges by up
+to 0.06 fC and its offsets by up to 2.2 ps.
 
 Definitions, in SI units, with cells in the order of netlists.CELLS and switches AP, AN, BP, BN:
 
@@ -55,14 +57,16 @@ skew_s       The time at which the entering gate crosses DVDD/2 after the fallin
              the time step.
 delay_s      The mean of the same 144 times, from the falling CLK at the macro pin crossing
              DVDD/2.
-charge_*_c   Charge into the output the cell ends on, beyond an ideal step at the gate crossing
-             plus the size's offset, over 5 ns from 1 ns before the falling edge of the clock
-             source, which ends before the next rising edge. The step runs from the current at
-             the start of that window to the current at its end. Charges carry the sign of
-             the output current (into the pin). The shape is [cell][switch][level], and the
-             level is that of the output the cell ends on (level_v holds AVDD and AVDD - 0.1 V),
-             with the other output at the other level, as at the two ends of the code range.
-             charge_other_*_c holds the charge into the other output in the same windows.
+charge_*_c   Charge into the output the cell ends on less the charge into the other output, each
+             beyond an ideal step at the gate crossing plus the size's offset, over 5 ns from
+             1 ns before the falling edge of the clock source, which ends before the next rising
+             edge. Each step runs from the output's current at the start of that window to its
+             current at the end. Charges carry the sign of the output current (into the pin). The
+             model takes P less N, so both outputs are needed: the charge into the other output
+             reached 0.19 fC for a 32-unit cell at ss_cold. The shape is [cell][switch][level], and
+             the level is that of the output the cell ends on (level_v holds AVDD and
+             AVDD - 0.1 V), with the other output at the other level, as at the two ends of the
+             code range. charge_other_*_c holds the charge into the other output alone.
 c_out_f      The fixed part is the bare output bus wire. per_unit_on and per_unit_off are what
              one unit adds to an output when steered onto it or away from it, at AVDD - 0.05 V
              and as the mean of 10 to 50 MHz. The fixture's 1 pF pad is not included.
@@ -106,6 +110,7 @@ FULL_SCALE_DROP = 0.1
 LEVEL_DROPS = [0.0, FULL_SCALE_DROP]
 GATE_RAIL_FRACTION = 0.1
 TRIM_CODE = 16
+INTEGRATOR_F = 1e-12
 
 # ---------------------------------------------------------------- loads
 DRAIN_WIRE_PER_UNIT_FF = 100 / 32
@@ -123,7 +128,12 @@ SIZES = list(dict.fromkeys(units for _, units in netlists.CELLS))
 # Gate states (AP, AN, BP, BN) before the first falling edge and after each one
 ARRAY_STATES = [(1, 1, 0, 0), (0, 0, 1, 1), (1, 1, 0, 0)]
 HANDOFFS = ["BP", "AN", "BN", "AP"]
-SIZES_STATES = [tuple(int(switch == name) for switch in SWITCHES) for name in ["AP", *HANDOFFS]]
+
+# The sizes run starts on BN and hands the current to AP at a lead edge, which is not measured.
+# Started on AP, the first opposite handoff at ss_cold split 0.26 fC between the P and N charges
+# of a 32-unit cell with the edge rather than the side, and a lead cycle removed the split.
+SIZES_LEAD = ["BN", "AP"]
+SIZES_STATES = [tuple(int(switch == name) for switch in SWITCHES) for name in [*SIZES_LEAD, *HANDOFFS]]
 
 FILE = "dynamics.json"
 RELTOL = 1e-3
@@ -167,26 +177,46 @@ def crossing(time, signal, level, start, end, rising=True):
     return float(points[i] + (level - before[i]) / (after[i] - before[i]) * (points[i + 1] - points[i]))
 
 
+def span(time, signal, start, end, integral=None):
+    """Area of the signal over [start, end] and its values at both ends.
+
+    The area is the trapezoid sum over the samples, or the rise of integral, a record of the
+    signal's running integral, where one is given.
+    """
+    points, values = window(time, signal, start, end)
+    if integral is None:
+        area = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
+    else:
+        _, ends = window(time, integral, start, end)
+        area = float(ends[-1] - ends[0])
+    return area, values[0], values[-1]
+
+
+def beyond_step(area, first, last, start, end, step):
+    """Area beyond an ideal step at time step, from first at start to last at end."""
+    if not start <= step <= end:
+        raise MeasureError(f"step at {step:.4g} s lies outside its window ({start:.4g} s to {end:.4g} s)")
+    return area - (first * (step - start) + last * (end - step))
+
+
+def step_time(area, first, last, start, end):
+    """Time of the ideal step from first at start to last at end that has the given area."""
+    if first == last:
+        raise MeasureError(f"no step from {start:.4g} s to {end:.4g} s")
+    return (area - last * end + first * start) / (first - last)
+
+
 def step_charge(time, signal, start, end, step):
     """Area of the signal over [start, end] beyond an ideal step at time step.
 
     The step runs from the signal's value at start to its value at end.
     """
-    if not start <= step <= end:
-        raise MeasureError(f"step at {step:.4g} s lies outside its window ({start:.4g} s to {end:.4g} s)")
-    points, values = window(time, signal, start, end)
-    area = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
-    return area - (values[0] * (step - start) + values[-1] * (end - step))
+    return beyond_step(*span(time, signal, start, end), start, end, step)
 
 
 def centroid(time, signal, start, end):
     """Time of the ideal step from the value at start to the value at end that has the signal's area."""
-    points, values = window(time, signal, start, end)
-    first, last = values[0], values[-1]
-    if first == last:
-        raise MeasureError(f"no step from {start:.4g} s to {end:.4g} s")
-    area = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
-    return (area - last * end + first * start) / (first - last)
+    return step_time(*span(time, signal, start, end), start, end)
 
 
 # ---------------------------------------------------------------- common deck parts
@@ -444,10 +474,13 @@ def sizes_deck(header, netlist, bias):
         name = size_name(units)
         cell, initial = driven_cell(name, units, f"P_{name} N_{name}", SIZES_STATES)
         body += cell + [f"VP_{name} OUTP P_{name} 0", f"VN_{name} OUTN N_{name} 0"]
+        for side in "PN":
+            body += integrator(f"V{side}_{name}", f"Q{side}_{name}")
+            states.append(f".ic v(Q{side}_{name})=0")
         states += initial
     body += states + [transient_options()]
     vectors = " ".join(size_vectors())
-    stop = fall_time(len(HANDOFFS)) - LEAD + WINDOW + 0.2e-9
+    stop = fall_time(len(SIZES_STATES) - 1) - LEAD + WINDOW + 0.2e-9
     transient = f"tran {TIME_STEP:g} {stop:g} 0 {PERIOD / 2:g}"
     control = [f"save {vectors}", transient, f"wrdata sizes_p_high.dat {vectors}",
                f"alter vdropp dc = {FULL_SCALE_DROP:g}", "alter vdropn dc = 0", transient,
@@ -455,19 +488,43 @@ def sizes_deck(header, netlist, bias):
     return deck("qsdac handoffs of one cell of each size", header, netlist, body, control)
 
 
+def integrator(source, node):
+    """The running integral of the current through source, as the voltage of node times INTEGRATOR_F.
+
+    The charges come from these rather than from the written current samples. At reltol 1e-3
+    the gate feedthrough lobes of about 17 fC were too coarsely sampled for a trapezoid sum, which
+    read the same-side charge of a 32-unit cell as -0.28 fC against about 0 at 10 ps steps. The
+    capacitor is integrated with the simulator's own formula, so the charge is conserved. The
+    resistor is there for the operating point only.
+    """
+    return [f"F{node} 0 {node} {source} 1", f"C{node} {node} 0 {INTEGRATOR_F:g}", f"R{node} {node} 0 1e15"]
+
+
 def size_vectors():
     names = []
     for units in SIZES:
         name = size_name(units).lower()
         names += [f"v(g{switch.lower()}_{name})" for switch in SWITCHES] + [f"i(vp_{name})", f"i(vn_{name})"]
+        names += [f"v(qp_{name})", f"v(qn_{name})"]
     return names
 
 
+def output_span(columns, output, name, start, end, sign=1):
+    """span() of the current into one output of a size, or of sign times P less N for output "pn"."""
+    current = {side: columns[f"i(v{side}_{name})"] for side in "pn"}
+    charge = {side: columns[f"v(q{side}_{name})"] * INTEGRATOR_F for side in "pn"}
+    if output == "pn":
+        return span(columns["x"], sign * (current["p"] - current["n"]), start, end,
+                    sign * (charge["p"] - charge["n"]))
+    return span(columns["x"], current[output], start, end, charge[output])
+
+
 def handoff_windows():
-    """Edge, entering switch, previous switch and window of each falling edge of the sizes run."""
-    previous = ["AP", *HANDOFFS[:-1]]
+    """Edge, entering switch, previous switch and window of each measured falling edge of the
+    sizes run, which follow the lead edge."""
+    previous = [SIZES_LEAD[-1], *HANDOFFS[:-1]]
     return [(edge, entering, leaving, fall_time(edge) - LEAD, fall_time(edge) - LEAD + WINDOW)
-            for edge, (entering, leaving) in enumerate(zip(HANDOFFS, previous), start=1)]
+            for edge, (entering, leaving) in enumerate(zip(HANDOFFS, previous), start=len(SIZES_LEAD))]
 
 
 def gate_rise(columns, gate, edge, dvdd):
@@ -487,9 +544,8 @@ def size_offsets(records, dvdd):
                 if entering[1] == leaving[1]:
                     continue
                 sign = 1 if entering[1] == "P" else -1
-                differential = sign * (columns[f"i(vp_{name})"] - columns[f"i(vn_{name})"])
                 gate = gate_rise(columns, f"v(g{entering.lower()}_{name})", edge, dvdd)
-                spans.append(centroid(columns["x"], differential, start, end) - gate)
+                spans.append(step_time(*output_span(columns, "pn", name, start, end, sign), start, end) - gate)
         offsets[units] = float(np.mean(spans))
     return offsets
 
@@ -497,8 +553,8 @@ def size_offsets(records, dvdd):
 def size_charges(records, offsets, dvdd):
     """Charges per size and kind as [switch][level], every switch of a side taking that side's value.
 
-    Kinds are same and opposite for the output the cell ends on, and other_same and
-    other_opposite for the other output.
+    Kinds same and opposite hold the charge into the output the cell ends on less that into the
+    other output, and other_same and other_opposite the charge into the other output alone.
     """
     kinds = ("same", "opposite", "other_same", "other_opposite")
     charges = {units: {kind: np.full((len(SWITCHES), len(LEVEL_DROPS)), np.nan) for kind in kinds} for units in SIZES}
@@ -508,19 +564,19 @@ def size_charges(records, offsets, dvdd):
             for edge, entering, leaving, start, end in handoff_windows():
                 side, other = entering[1].lower(), "n" if entering[1] == "P" else "p"
                 kind = "same" if entering[1] == leaving[1] else "opposite"
-                ending = columns[f"i(v{side}_{name})"]
-                if kind == "opposite":
-                    _, values = window(columns["x"], ending, start, end)
-                    if not abs(values[0]) < 0.1 * abs(values[-1]):
-                        raise MeasureError(f"{size_name(units)} did not hand its current into {entering} at "
-                                           f"edge {edge} ({values[0]:.3g} A to {values[-1]:.3g} A)")
+                ending = output_span(columns, side, name, start, end)
+                if kind == "opposite" and not abs(ending[1]) < 0.1 * abs(ending[2]):
+                    raise MeasureError(f"{size_name(units)} did not hand its current into {entering} at "
+                                       f"edge {edge} ({ending[1]:.3g} A to {ending[2]:.3g} A)")
                 step = gate_rise(columns, f"v(g{entering.lower()}_{name})", edge, dvdd) + offsets[units]
                 level = 0 if (side == "p") == (run == "p_high") else 1
                 switches = [index for index, switch in enumerate(SWITCHES) if switch[1] == entering[1]]
-                for target, current in ((kind, ending), (f"other_{kind}", columns[f"i(v{other}_{name})"])):
+                into_other = beyond_step(*output_span(columns, other, name, start, end), start, end, step)
+                into_ending = beyond_step(*ending, start, end, step)
+                for target, value in ((kind, into_ending - into_other), (f"other_{kind}", into_other)):
                     if not np.all(np.isnan(charges[units][target][switches, level])):
                         raise MeasureError(f"the handoff pattern repeats a {target} transition of size {units}")
-                    charges[units][target][switches, level] = step_charge(columns["x"], current, start, end, step)
+                    charges[units][target][switches, level] = value
     for units, values in charges.items():
         for kind, table in values.items():
             if np.any(np.isnan(table)):

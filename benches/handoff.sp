@@ -163,4 +163,15 @@ Rbn  bn_source bn 1k
 .meas tran driver_power_uw param='-(current_a + current_b)/2*dvdd*1e6'
 .meas tran clkbuf_power_uw param='-current_clk*dvdd*1e6'
 
+* ----------------------------------------------------------- run
+* save all keeps the vector that the par() measure makes, which a run from the
+* control section would not save. quit ends the session after the rusage lines,
+* because ngspice in batch mode runs a deck with .meas lines a second time.
+.control
+save all
+run
+rusage all
+quit
+.endc
+
 .end

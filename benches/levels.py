@@ -8,8 +8,8 @@
     python3 benches/levels.py compare RUN RUN       two runs of dac_sine, period by period
 
 FILE defaults to levels.dat in $SIGNOFF_DIR. The file holds wrdata pairs of time and
-i(vsensep), i(vsensen), and for the sine also i(vavdd), i(vdvdd). A sine RUN is one such file or
-a run folder of segments.
+i(vsensep), i(vsensen), for the step also v(clk), and for the sine also i(vavdd), i(vdvdd). A
+sine RUN is one such file or a run folder of segments.
 """
 
 import os
@@ -21,6 +21,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import dynamics  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -73,22 +74,108 @@ def function_figures(time, signal, codes=stimulus.FUNCTION):
 
 
 # ---------------------------------------------------------------- step
-def step_figures(time, signal, codes=stimulus.STEP):
-    results = []
-    for sample in range(1, len(codes) - 2):
-        if (codes[sample - 1], codes[sample], codes[sample + 1], codes[sample + 2]) != (511, 512, 512, 512):
-            continue
-        edge = stimulus.output_edge(sample)
-        final = level_at(time, signal, stimulus.read_time(sample + 2))
-        value = measure.settle_ns(time * 1e-9, signal, edge * 1e-9, final, SETTLE_BAND_LSB * NOMINAL_LSB_A,
-                                  end_time=stimulus.output_edge(sample + 1) * 1e-9)
-        results.append((f"pair {stimulus.pair(sample)}", value))
-    if len(results) != 2 or {direction for direction, _ in results} != {"pair A", "pair B"}:
+CARRY = (511, 512)
+PLAIN = (512, 513)
+LOAD_OHM = 25
+
+
+def step_samples(codes):
+    """First sample of each carry, plain step and same-code handoff, keyed (kind, pair)."""
+    kinds = {CARRY: "carry", PLAIN: "plain"}
+    found = {}
+    for sample in range(1, len(codes)):
+        pair = (codes[sample - 1], codes[sample])
+        kind = "handoff" if pair[0] == pair[1] else kinds.get(pair)
+        if kind:
+            found.setdefault((kind, stimulus.pair(sample)), sample)
+    return found
+
+
+def clock_edge(time, clock, dvdd, sample):
+    """CLK at the macro pin crossing DVDD/2 on the falling edge that brings sample n out (ns)."""
+    edge = stimulus.output_edge(sample)
+    return dynamics.crossing(time, clock, dvdd / 2, edge - 1.0, edge + 1.0, rising=False)
+
+
+def step_area(time, signal, sample, clock_time):
+    """Area in LSB ns of sample n's step against an ideal step at the clock crossing.
+
+    The window runs between the read times of the previous and of this sample, whose levels set
+    the ideal step. Returns the area and the step height in LSB.
+    """
+    start, end = stimulus.read_time(sample - 1), stimulus.read_time(sample)
+    area = dynamics.step_charge(time, signal, start, end, clock_time) / NOMINAL_LSB_A
+    height = (level_at(time, signal, end) - level_at(time, signal, start)) / NOMINAL_LSB_A
+    return area, height
+
+
+def unit_step(height, what):
+    if not 0.5 < height < 2:
+        raise measure.MeasureError(f"the {what} is {height:+.3f} LSB, not a 1-LSB rising step")
+    return height
+
+
+def step_figures(time, signal, codes=stimulus.STEP, clock=None, dvdd=None):
+    """settle_ns of the worse carry and each pair's settle time; with the CLK record, also each
+    pair's clock-to-output delay and carry excess area, the handoff area and the glitch impulse.
+
+    The delay runs from CLK at the pin to the centroid of the plain step, the time of the ideal
+    step with its area. Its 50 % point is no use, because the handoff transient of every cell
+    swings the output several LSB around the 1-LSB step. The excess is the carry's area less the
+    plain step's scaled to the carry's height, which cancels the delay. The glitch impulse is
+    the larger excess through the 25 ohm loads.
+    """
+    found = step_samples(codes)
+    if {pair for kind, pair in found if kind == "carry"} != {"A", "B"}:
         raise measure.MeasureError("the sequence must hold one 511-to-512 step on each pair")
-    direction, worst = measure.worst_settle(results)
-    figures = {"settle_ns": worst}
-    figures |= {f"settle_{name[-1].lower()}_ns": value for name, value in results}
+    settle = []
+    for pair in "AB":
+        sample = found["carry", pair]
+        final = level_at(time, signal, stimulus.read_time(sample))
+        value = measure.settle_ns(time * 1e-9, signal, stimulus.output_edge(sample) * 1e-9, final,
+                                  SETTLE_BAND_LSB * NOMINAL_LSB_A, end_time=stimulus.output_edge(sample + 1) * 1e-9)
+        settle.append((pair, value))
+    figures = {"settle_ns": measure.worst_settle(settle)[1]}
+    figures |= {f"settle_{pair.lower()}_ns": value for pair, value in settle}
+    if clock is None:
+        return figures
+
+    # areas against an ideal step at the clock
+    time, clock = measure.record(time, clock, "the CLK record")
+    areas = {}
+    for sample in sorted(set(found.values())):
+        areas[sample] = step_area(time, signal, sample, clock_edge(time, clock, dvdd, sample))
+    return figures | area_figures(found, areas)
+
+
+def area_figures(found, areas):
+    """Delay, carry excess and handoff figures from the (area, height) in LSB ns and LSB of the
+    samples that step_samples found."""
+    missing = [f"{kind} on pair {pair}" for kind in ("carry", "plain") for pair in "AB" if (kind, pair) not in found]
+    if missing or not any(kind == "handoff" for kind, _ in found):
+        raise measure.MeasureError(f"the sequence lacks {', '.join(missing) or 'a same-code handoff'}")
+    figures, excess = {}, {}
+    for pair in "AB":
+        carry_area, carry_height = areas[found["carry", pair]]
+        plain_area, plain_height = areas[found["plain", pair]]
+        unit_step(plain_height, f"512-to-513 step on pair {pair}")
+        unit_step(carry_height, f"511-to-512 step on pair {pair}")
+        figures[f"delay_{pair.lower()}_ps"] = -plain_area / plain_height * 1e3
+        excess[pair] = carry_area - plain_area * carry_height / plain_height
+    figures |= {f"excess_{pair.lower()}_lsb_ns": value for pair, value in excess.items()}
+    handoff = min(sample for (kind, _), sample in found.items() if kind == "handoff")
+    figures["handoff_lsb_ns"] = areas[handoff][0]
+    figures["glitch_pvs"] = max(excess.values(), key=abs) * NOMINAL_LSB_A * LOAD_OHM * 1e-9 * 1e12
     return figures
+
+
+def step_file(path, dvdd, codes=stimulus.STEP):
+    """Figures of a dac_step record of i(vsensep), i(vsensen) and v(clk)."""
+    time, columns = load(path, ("vclk",))
+    clock = columns["vclk"]
+    if not (clock.min() < 0.1 * dvdd and clock.max() > 0.9 * dvdd):
+        raise measure.MeasureError(f"{path}: v(clk) does not swing between the rails of DVDD {dvdd:g} V")
+    return step_figures(time, differential(columns), codes, clock, dvdd)
 
 
 # ---------------------------------------------------------------- sine
@@ -201,9 +288,11 @@ def main(arguments):
             figures = compare_sines(*[tone_record(run_parts(name)) for name in arguments[1:]])
         elif kind == "sine":
             figures = sine_figures(run_parts(path), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
+        elif kind == "step":
+            figures = step_file(path, float(os.environ["SIGNOFF_DVDD"]))
         else:
             time, columns = load(path)
-            figures = (function_figures if kind == "function" else step_figures)(time, differential(columns))
+            figures = function_figures(time, differential(columns))
     except (measure.MeasureError, KeyError, ValueError) as error:
         raise SystemExit(f"error: {kind}: {error}")
     for name, value in figures.items():

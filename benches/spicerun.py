@@ -31,6 +31,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -47,6 +48,7 @@ SEED_CODE = 512
 # to 1 mV off, which at ff, 85 C, 1.08 V read as 0.63 LSB of DNL. 60 us (17 time constants)
 # settles it.
 OPTRAN = "optran 1 1 1 1u 60u 0"
+CPU_LINE = "Process CPU time (seconds)"
 SOURCE_SET = ("q", "xdut.ga", "xdut.gb", "code", "index", "hold", "trim", "ts")
 
 
@@ -289,22 +291,54 @@ def spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 
+def with_rusage(text):
+    """The deck with rusage all as the last command of its control section, for tools/cost.py."""
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise BenchError("a deck without a control section prints no rusage")
+    if not any(line.strip().lower() == "rusage all" for line in lines):
+        lines.insert(ends[-1], "rusage all")
+    return "\n".join(lines) + "\n"
+
+
+def wait_cpu(process, seconds):
+    """Exit code and CPU seconds (user and system) of a child, or None after seconds and a kill.
+
+    ngspice's own analysis time is elapsed time in this build, so the CPU comes from wait4, which
+    reads the one child even while other threads wait on theirs.
+    """
+    deadline = time.monotonic() + seconds
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            return None, 0.0
+        time.sleep(0.2)
+
+
 def simulate(folder, name, text, minutes):
     """Runs one deck in folder with one ngspice thread; any error, time-out or wrong temperature fails."""
     path = folder / f"{name}.sp"
-    path.write_text(text)
+    path.write_text(with_rusage(text))
     environment = os.environ | spiceinit(folder)
     with open(folder / f"{name}.log", "w") as output:
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice ran past {minutes:.0f} minutes on {path}")
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   env=environment)
+        returncode, seconds = wait_cpu(process, minutes * 60)
+    if returncode is None:
+        raise BenchError(f"ngspice ran past {minutes:.0f} minutes on {path}")
+    with open(folder / f"{name}.log", "a") as output:
+        output.write(f"\n{CPU_LINE} = {seconds:.2f}\n")
     log = (folder / f"{name}.log").read_text(errors="replace")
     failures = [line for line in log.splitlines()
                 if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
-    if done.returncode or failures:
-        raise BenchError(f"ngspice failed on {path}: {failures[0] if failures else 'exit code ' + str(done.returncode)}")
+    if returncode or failures:
+        raise BenchError(f"ngspice failed on {path}: {failures[0] if failures else 'exit code ' + str(returncode)}")
     asked = re.search(r"(?m)^\.temp\s+(\S+)", text)
     ran = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if not asked or ran != {float(asked[1])}:

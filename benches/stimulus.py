@@ -19,13 +19,17 @@ FIRST_RISE_NS = 2.0
 EDGE_NS = 0.1
 
 # ---------------------------------------------------------------- sequences
-# Codes 0 and 1023 twice each put every cell on both sides of both pairs. The binary cells then
-# run alone, and the thermometer is walked outward through carries.
-FUNCTION = [0, 0, 1023, 1023, 1, 2, 4, 8, 16, 32, 480, 992, 511, 512]
+# Codes 0 and 1023 twice each put every cell on both sides of both pairs. Codes 1 to 16 then run
+# each binary cell alone, which the end codes cannot tell apart. The unary cells weigh the same, so
+# only the count of cells on can be seen: 32 turns on the first alone out of the binary carry and
+# 512 half of them. The decoder's own testbench checks every code's thermometer in logic.
+FUNCTION = [0, 0, 1023, 1023, 1, 2, 4, 8, 16, 32, 512]
 
-# 511, 511, 512, 512, 512 has an odd period, so successive 511-to-512 steps land on alternate
-# pairs; the final value of each step is read at the end of its third 512.
-STEP = [511, 511, 512, 512, 512, 511, 511, 512, 512, 512]
+# 511, 512, 513 played twice puts a carry and a plain 1-LSB step on each pair, since the two
+# 512s lie three samples apart. The last 513 adds a same-code handoff. The first carry comes on
+# the second edge after the reset handoff, where the old ten-code records had a same-code handoff
+# whose area matched the one five samples later within 0.0002 LSB ns at tt, ss_cold and ff_cold.
+STEP = [511, 512, 513, 511, 512, 513, 513]
 
 SINE_SAMPLES = 64
 SINE_CYCLES = 7
@@ -44,7 +48,9 @@ def sine_sequence():
 
 # dac_sine plays the tone in segments side by side. A segment starts at an even sample, so that
 # its first tone sample lands on pair B as in the whole record, and is led in by the sample before it.
-SINE_SEGMENTS = [(0, 10), (10, 10), (20, 10), (30, 10), (40, 8), (48, 8), (56, 8)]
+# Each segment adds about 2.7 periods of start, so four segments are used. A segment of 16 samples
+# still ends before the other benches of CI on eight cores, and fewer would outlast them.
+SINE_SEGMENTS = [(0, 16), (16, 16), (32, 16), (48, 16)]
 
 
 def segment_sequence(first, count):

@@ -11,8 +11,9 @@ point starts from nodesets that a solve of the same circuit at code 512 gives (s
 because ngspice otherwise falls back to gmin stepping, which takes minutes on the whole circuit.
 
 sine plays the tone as the segments of stimulus.SINE_SEGMENTS side by side, each in a folder of
-its own with one ngspice thread, and joins their period means. sine-single plays the whole
-record in one run, as a recorded reference for the segments.
+its own with one ngspice thread, and joins their period means. QSDAC_SEGMENT_WORKERS limits how
+many run at once on a shared machine. sine-single plays the whole record in one run, as a recorded
+reference for the segments.
 """
 
 import os
@@ -29,7 +30,7 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
-MINUTES = {"function": 50, "step": 50, "sine": 25, "sine-single": 110}
+MINUTES = {"function": 50, "step": 50, "sine": 45, "sine-single": 110}
 
 
 def expanded(path, replaced=None):
@@ -78,27 +79,42 @@ def minutes(name):
 
 
 # ---------------------------------------------------------------- sine segments
-def run_segment(folder, index, first, count, header, netlist, nodesets):
+def run_segment(folder, index, first, count, header, netlist, nodesets, replaced=None, limit=None):
     segment = folder / f"segment{index}"
     segment.mkdir(exist_ok=True)
     link_decoder(segment)
     codes = stimulus.segment_sequence(first, count)
-    text = deck("sine", header, netlist, nodesets, {"stimulus_sine.inc": stimulus.include("sine", codes)})
-    spicerun.simulate(segment, "dac_sine", text, minutes("sine"))
+    replaced = {**(replaced or {}), "stimulus_sine.inc": stimulus.include("sine", codes)}
+    text = deck("sine", header, netlist, nodesets, replaced)
+    spicerun.simulate(segment, "dac_sine", text, limit or minutes("sine"))
     return segment
 
 
-def run_segments(folder, header, netlist, nodesets):
-    """Every segment side by side, as many at once as the machine has cores."""
+def run_segments(folder, header, netlist, nodesets, replaced=None, workers=None, limit=None):
+    """Every segment side by side, by default as many at once as the machine has cores.
+
+    replaced maps includes of the deck to the text that stands in their place (see deck()), and
+    limit is a time-out in minutes for each segment in place of that of dac_sine.
+    """
     stimulus.check_segments(stimulus.SINE_SEGMENTS)
-    workers = max(1, min(len(stimulus.SINE_SEGMENTS), os.cpu_count() or 1))
+    workers = max(1, min(len(stimulus.SINE_SEGMENTS), workers or os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = [pool.submit(run_segment, folder, index, first, count, header, netlist, nodesets)
+        runs = [pool.submit(run_segment, folder, index, first, count, header, netlist, nodesets, replaced, limit)
                 for index, (first, count) in enumerate(stimulus.SINE_SEGMENTS)]
         failures = [run.exception() for run in runs if run.exception()]
     if failures:
         raise failures[0]
     return folder
+
+
+def segment_workers():
+    """Segments run at once: QSDAC_SEGMENT_WORKERS when set, otherwise one for each core."""
+    value = os.environ.get("QSDAC_SEGMENT_WORKERS", "")
+    if not value:
+        return None
+    if not value.isdigit() or int(value) < 1:
+        raise ValueError(f"QSDAC_SEGMENT_WORKERS={value!r} is not a positive count")
+    return int(value)
 
 
 # ---------------------------------------------------------------- benches
@@ -107,16 +123,18 @@ def run(name):
     nodesets = spicerun.seed_nodesets(folder, header, netlist, 16, "100u")
     vdd = float(os.environ["SIGNOFF_VDD"])
     if name == "sine":
-        return levels.sine_figures(levels.run_parts(run_segments(folder, header, netlist, nodesets)), vdd, dvdd)
+        parts = levels.run_parts(run_segments(folder, header, netlist, nodesets, workers=segment_workers()))
+        return levels.sine_figures(parts, vdd, dvdd)
     bench = "sine" if name == "sine-single" else name
     link_decoder(folder)
     spicerun.simulate(folder, f"dac_{bench}", deck(bench, header, netlist, nodesets), minutes(name))
     path = folder / "levels.dat"
     if bench == "sine":
         return levels.sine_figures(levels.run_parts(path), vdd, dvdd)
+    if name == "step":
+        return levels.step_file(path, dvdd)
     time, columns = levels.load(path)
-    measure_figures = levels.function_figures if name == "function" else levels.step_figures
-    return measure_figures(time, levels.differential(columns))
+    return levels.function_figures(time, levels.differential(columns))
 
 
 def main(arguments):

@@ -154,6 +154,37 @@ def period_charges(static, dynamic, codes, seed=NOISE_SEED):
     return Charges(held, skew, charge, capacitance, noise)
 
 
+# ---------------------------------------------------------------- steps
+# The fixture's pad on each output. It lies outside the macro, so no bench of the model sees it.
+PAD_CAPACITANCE = 1e-12
+
+
+def step_areas(static, dynamic, codes):
+    """Area of each sample's step against an ideal step at CLK at the macro pin, and its height.
+
+    The differential current steps by dI_n = I_n - I_(n-1) at the centroid of the switch currents,
+    t_d (delay_s) after CLK, and the edge charge Q_n of the period adds to it. The pole of each
+    load, R (C_pad + C_out), moves the centroid of the load current by its time constant. The
+    capacitance term of Q_n holds the C_out part, so
+
+        A_n = Q_n - dI_n (t_d + R C_pad)
+
+    in coulombs, with dI_n in amperes. Noise is left out. codes follow period_charges, so sample
+    0 is entered from the last code, on the other pair.
+    """
+    charges = period_charges(static, dataclasses.replace(dynamic, noise_a2_hz=0.0), codes)
+    current = charges.held / PERIOD
+    height = current - np.roll(current, 1)
+    return charges.edge - height * (dynamic.delay_s + static.r_load * PAD_CAPACITANCE), height
+
+
+def period_means(static, dynamic, codes):
+    """Mean output current of each period, bounded by the clock edges: I_n + A_n / T."""
+    charges = period_charges(static, dynamic, codes)
+    areas, _ = step_areas(static, dynamic, codes)
+    return charges.held / PERIOD + areas / PERIOD
+
+
 # ---------------------------------------------------------------- mechanisms
 def _pair_mean(table):
     mean = (table[:, 0:2] + table[:, 2:4]) / 2

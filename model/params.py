@@ -3,9 +3,10 @@
 # ---------------------------------------------------------------------------
 """Parameters of the DAC model, read from the two files that the cell benches write in their run
 folder: static.json (currents, conductances and loads) and dynamics.json (skew, switching charge,
-output capacitance and noise). Every array is per cell in the order of the floor plan's CELLS, and
-the switches of a cell are in the order AP, AN, BP, BN. Keys that the model does not use are
-allowed, so the benches can record their corner and seed beside the parameters.
+output capacitance, noise and clock-to-output delay). Every array is per cell in the order of the
+floor plan's CELLS, and the switches of a cell are in the order AP, AN, BP, BN. Keys that the
+model does not use are allowed, so the benches can record their corner and seed beside the
+parameters.
 """
 
 import dataclasses
@@ -115,6 +116,7 @@ class DynamicParams:
     c_out_per_unit_on: float
     c_out_per_unit_off: float
     noise_a2_hz: float
+    delay_s: float = 0.0
 
     @classmethod
     def from_dict(cls, data, source=DYNAMIC_FILE):
@@ -136,11 +138,12 @@ class DynamicParams:
             c_out_per_unit_on=_array(c_out, "per_unit_on", (), "non-negative", f"{source}: c_out_f"),
             c_out_per_unit_off=_array(c_out, "per_unit_off", (), "non-negative", f"{source}: c_out_f"),
             noise_a2_hz=_array(data, "noise_a2_hz", (), "non-negative", source),
+            delay_s=_array(data, "delay_s", (), "non-negative", source),
         )
 
     @classmethod
     def quiet(cls):
-        """No skew, charge, output capacitance or noise."""
+        """No skew, charge, output capacitance, noise or delay."""
         return cls(np.zeros((COUNT, 4)), np.zeros((COUNT, 4, 2)), np.zeros((COUNT, 4, 2)),
                    np.array([1.0, 0.0]), 0.0, 0.0, 0.0, 0.0)
 
@@ -153,6 +156,7 @@ class DynamicParams:
             "c_out_f": {"fixed": self.c_out_fixed, "per_unit_on": self.c_out_per_unit_on,
                         "per_unit_off": self.c_out_per_unit_off},
             "noise_a2_hz": self.noise_a2_hz,
+            "delay_s": self.delay_s,
         }
 
 

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -80,7 +81,7 @@ def test_function_refuses_a_record_too_short():
 
 
 # ---------------------------------------------------------------- step
-@pytest.mark.parametrize("a_ns, b_ns", [(1.0, 2.5), (2.5, 1.0)])
+@pytest.mark.parametrize("a_ns, b_ns", [(0.6, 1.2), (1.2, 0.6)])
 def test_step_reports_the_worse_pair(a_ns, b_ns):
     time, signal = staircase(stimulus.STEP, {"A": a_ns, "B": b_ns})
     figures = levels.step_figures(time, signal)
@@ -350,7 +351,7 @@ def test_read_sweep_checks_the_trim_pins(tmp_path):
 
 
 # ---------------------------------------------------------------- forced latch, whole circuit at tt
-MACRO_CELLS = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf"]
+MACRO_CELLS = tomllib.loads((ROOT / "signoff" / "qsdac.toml").read_text())["library"]["cells"]
 
 
 def typical_corner(folder):

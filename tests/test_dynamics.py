@@ -91,6 +91,34 @@ def test_charge_window_between_samples():
     assert dynamics.step_charge(time, signal, 0.5e-9, 7.3e-9, 1e-9) == pytest.approx(0.0, abs=1e-24)
 
 
+def running_integral(time, signal):
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+
+
+def test_integral_record_gives_the_area_of_coarse_samples():
+    """A doublet narrower than the 50 ps samples falls between them, while its running integral
+    from a fine record still holds it."""
+    charge = 2e-15
+    fine = time_axis(200001)
+    wave = ramp_step(fine, 2e-9, width=1e-9) + doublet(fine, 5.02e-9, charge, width=3e-12)
+    time = time_axis(201)
+    signal = np.interp(time, fine, wave)
+    integral = np.interp(time, fine, running_integral(fine, wave))
+    area, first, last = dynamics.span(time, signal, 1e-9, 9e-9, integral)
+    assert dynamics.beyond_step(area, first, last, 1e-9, 9e-9, 2e-9) == pytest.approx(charge / 2, rel=1e-3)
+    assert abs(dynamics.step_charge(time, signal, 1e-9, 9e-9, 2e-9)) < 0.01 * charge
+
+
+def test_output_span_takes_p_less_n():
+    time = time_axis(11)
+    columns = {"x": time, "i(vp_size1)": np.full(11, 3e-6), "i(vn_size1)": np.full(11, 1e-6),
+               "v(qp_size1)": time * 3e-6 / dynamics.INTEGRATOR_F, "v(qn_size1)": time * 1e-6 / dynamics.INTEGRATOR_F}
+    area, first, last = dynamics.output_span(columns, "pn", "size1", 1e-9, 9e-9, sign=-1)
+    assert area == pytest.approx(-2e-6 * 8e-9, rel=1e-9)
+    assert (first, last) == pytest.approx((-2e-6, -2e-6))
+    assert dynamics.output_span(columns, "n", "size1", 1e-9, 9e-9)[0] == pytest.approx(1e-6 * 8e-9, rel=1e-9)
+
+
 def test_noise_scaling():
     total, own, bias = dynamics.full_scale_noise([6.0, 1.9], [2.0, 2.0], 64)
     assert own.tolist() == [1.0, 1.0]

@@ -107,6 +107,10 @@ def qsdac():
         f"XWIOUTP IOUTP VSS cparasitic c={OUTPUT_BUS_FF}f",
         f"XWIOUTN IOUTN VSS cparasitic c={OUTPUT_BUS_FF}f",
         "",
+        "* ---------------------------------------------------------------- decoupling",
+        "* The decap comes last, so that its mismatch draws leave every other device's as they were.",
+        "XDECAP AVDD DVDD VSS decap",
+        "",
         ".ends qsdac",
         "",
     ]

@@ -36,9 +36,11 @@ def step_plot(runs):
     time, columns = levels.load(runs / "dac_step" / "tt" / "levels.dat")
     signal = levels.differential(columns)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
-    for axis, sample, pair in zip(axes, (2, 7), ("A", "B")):
+    carries = levels.step_samples(stimulus.STEP)
+    for axis, pair in zip(axes, ("A", "B")):
+        sample = carries["carry", pair]
         edge = stimulus.output_edge(sample)
-        final = levels.level_at(time, signal, stimulus.read_time(sample + 2))
+        final = levels.level_at(time, signal, stimulus.read_time(sample))
         window = (time > edge - 0.5) & (time < edge + 3)
         axis.plot(time[window] - edge, (signal[window] - final) / levels.NOMINAL_LSB_A, lw=1)
         axis.axhspan(-0.5, 0.5, color="0.9")

@@ -1,0 +1,2 @@
+dac_step whole circuit
+.end

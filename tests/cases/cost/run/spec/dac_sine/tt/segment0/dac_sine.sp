@@ -1,0 +1,2 @@
+dac_sine segment 0
+.end

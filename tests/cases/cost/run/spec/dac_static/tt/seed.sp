@@ -1,0 +1,2 @@
+qsdac operating points
+.end

@@ -1,0 +1,2 @@
+handoff one unary cell
+.end
