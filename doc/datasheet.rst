@@ -33,9 +33,15 @@ beside the macro and is not part of the analog netlist.
    * - Pin
      - Direction
      - Description
-   * - AVDD, DVDD, VSS
+   * - AVDD
      - supply
-     - analog and driver supplies, 1.08 to 1.32 V; ground
+     - bias and trim DAC, 1.08 to 1.32 V; 20 pF of decoupling to VSS on chip
+   * - DVDD
+     - supply
+     - switch drivers and clock buffer, 1.08 to 1.32 V; 180 pF of decoupling to VSS on chip
+   * - VSS
+     - supply
+     - ground of every block, and the return of the output current
    * - IREF
      - output
      - reference current of 100 uA drawn out of the macro by the user; the pin sits about
@@ -77,7 +83,7 @@ the timing figures and their sources.
    * - D change window
      - D changes between 0.1 ns and 2.0 ns after a rising edge and is sampled at the next one
      - decoder constraints of the OpenROAD flow, met at the slow and fast corners with 5 %
-       derate (setup slack 2.755 ns, hold slack 0.134 ns, CI run of commit c82b82b)
+       derate (setup slack 2.755 ns, hold slack 0.134 ns, CI run of commit 1554229)
    * - Q valid before the falling edge
      - 1.0 ns, with Q held 0.5 ns past it
      - decoder constraints of the OpenROAD flow (budget of the drivers' master latches)
@@ -85,13 +91,15 @@ the timing figures and their sources.
      - 509 ps at tt
      - driver bench (dynamics.py) of the model run at tt, commit 15bc1a9, schematic, mean of
        the 144 gates
-   * - CLK falling edge at the pin to the centre of the output step
-     - about 660 ps at tt (509 ps plus 150 ps from gate to current)
-     - the same run, schematic
+   * - CLK falling edge at the pin to the centroid of a 1-LSB output step (load current)
+     - 576 ps at tt, 448 ps at ff_cold to 830 ps at ss_cold
+     - dac_step, CI run of commit 1554229, extracted array
    * - Settling to 0.5 LSB after a 511-to-512 step
      - 0.76 ns at tt, 1.12 ns worst (ss_cold)
-     - dac_step, extracted array: at tt in a run of commit 10c888e, at the corners in the CI
-       run of commit c82b82b (section 4)
+     - dac_step, the same run
+   * - Glitch impulse of the 511-to-512 carry beyond a plain 1-LSB step, differential
+     - 0.039 pV s at tt, 0.064 pV s worst (ss_hot)
+     - dac_step, the same run; the carry's excess area (-0.20 LSB ns at tt) through 25 ohm
 
 The decoder's reset is asynchronous and must be released clear of a rising CLK edge, as the
 benches do half way to the first rising edge.
@@ -99,7 +107,7 @@ benches do half way to the first rising edge.
 4. Performance of the transistor circuit
 ========================================
 
-The figures below come from the ``signoff run`` of ``.ci/run`` at commit c82b82b: the schematic
+The figures below come from the ``signoff run`` of ``.ci/run`` at commit 1554229: the schematic
 blocks with the drawn current-source array extracted, no mismatch unless stated. The README's table
 of results lists every row of that run.
 
@@ -120,12 +128,14 @@ of results lists every row of that run.
      - 0.0003 LSB / 0.73 LSB
    * - Settling to 0.5 LSB, 511 to 512
      - 1.12 ns worst (ss_cold)
+   * - Glitch impulse of the major carry beyond a plain step, tt / worst
+     - 0.039 / 0.064 pV s (ss_hot)
    * - SFDR, 10.9 MHz tone, tt, 64 samples
      - 73.0 dBc (ideal sequence 72.8 dBc)
    * - Largest spur of the circuit's own error, tt
-     - -79.9 dBc (third harmonic)
+     - -79.8 dBc (third harmonic)
    * - Image at fs/2 - fin, tt
-     - -97.6 dBc
+     - -96.3 dBc
    * - Supply power, tt
      - 5.85 mW
    * - Supply
@@ -133,8 +143,8 @@ of results lists every row of that run.
 
 The SFDR of a 64-sample record sits at the quantisation floor of its codes, so the largest spur
 of the period means less the ideal levels is given beside it. The step response at tt on the
-extracted array is shown below (dac_step, ``signoff sim`` at commit 10c888e, ``make plots
-PLOTS=step``).
+extracted array is shown below for the carry on each pair (dac_step in the CI run of commit
+1554229, ``make plots PLOTS=step``).
 
 .. image:: plots/step_tt.png
 
@@ -166,7 +176,7 @@ difference of the model therefore comes from the timing and the cell currents.
 
 The model's INL agrees with the transistors' at 64 codes that no parameter came from: at most
 0.050 LSB over the 4 fixed-seed samples at tt, against a limit of 0.2 LSB (agreement bench,
-``signoff sim`` at commit 10c888e, extracted array). The cell bench's full-scale current lies
+CI run of commit 1554229, extracted array). The cell bench's full-scale current lies
 within 0.026 LSB of the whole circuit's in the same runs, which shows the same unit draws; other
 draws would move it by about 0.6 LSB.
 
@@ -174,10 +184,9 @@ draws would move it by about 0.6 LSB.
 -----------------------------------
 
 The table gives the worst of the 8 fixed-seed mismatch samples at each corner, from the model
-bench (``signoff sim signoff/qsdac.toml model agreement`` at commit 10c888e, parameters from the
-extracted array and the schematic blocks). The CI run at commit c82b82b printed the same worst
-figures. Sample 8 is the worst at every corner, because its unit draws are the same at every
-corner.
+bench in the CI run of commit 1554229 (parameters from the extracted array and the schematic
+blocks). Sample 8 is the worst near fs/10 at every corner but ss_hot, because its unit draws are
+the same at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -188,34 +197,34 @@ corner.
      - Image near Nyquist (dBc), highest
      - INL / DNL (LSB), worst
    * - tt
-     - 68.3 / 74.1
-     - 62.1
+     - 68.3 / 73.2
+     - 61.9
      - -75.9
      - 0.74 / 0.42
    * - ss_cold
-     - 67.6 / 73.6
-     - 60.8
+     - 67.6 / 72.1
+     - 60.4
      - -73.6
      - 0.79 / 0.45
    * - ss_hot
-     - 69.8 / 74.3
-     - 63.4
+     - 69.6 / 72.8
+     - 61.5
      - -75.0
      - 0.62 / 0.36
    * - ff_cold
-     - 67.5 / 74.0
-     - 62.0
+     - 67.4 / 73.0
+     - 61.3
      - -78.6
      - 0.81 / 0.46
    * - fs_cold
-     - 67.3 / 73.5
-     - 61.2
+     - 67.0 / 72.5
+     - 61.6
      - -75.1
      - 0.81 / 0.46
 
 The INL and DNL of every code of the sample with the largest INL among the agreement samples are
 shown below with the transistor points of the agreement bench (``make plots PLOTS=model`` from the
-same run).
+same run, with the nominal tt model run of ``make model-compare`` beside it).
 
 .. image:: plots/linearity.png
 
@@ -223,8 +232,8 @@ same run).
 ----------------------
 
 Each mechanism was applied alone to matched cells, and its largest spur in the error record is
-listed below beside the total, for the nominal tt parameters and for the worst sample (fs_cold
-sample 8), from the same runs. Near fs/10 static mismatch sets the SFDR, and near Nyquist the
+listed below beside the total, for the nominal tt parameters (``make model-compare`` on the CI
+run of commit 1554229) and for the worst sample (fs_cold sample 8, the same CI run). Near fs/10 static mismatch sets the SFDR, and near Nyquist the
 switching charge joins it.
 
 .. list-table::
@@ -243,11 +252,11 @@ switching charge joins it.
      - -173.4 / -171.0
      - -173.4 / -171.0
    * - driver skew
-     - -103.3 / -99.3
-     - -95.0 / -92.2
+     - -103.1 / -99.1
+     - -95.0 / -92.0
    * - switching charge
-     - -83.5 / -73.9
-     - -83.2 / -73.7
+     - -84.2 / -74.4
+     - -84.0 / -74.4
    * - output capacitance
      - -128.2 / -124.1
      - -128.1 / -124.1
@@ -255,14 +264,15 @@ switching charge joins it.
      - -110.2 / -96.4
      - -94.9 / -86.9
    * - noise (estimate)
-     - -110.8 / -107.2
+     - -110.7 / -107.2
      - -111.4 / -107.8
    * - total, SFDR
-     - 81.8 / 74.3
-     - 67.3 / 61.2
+     - 82.4 / 74.9
+     - 67.0 / 61.8
 
 The spectra of the worst corner and sample near fs/10 and near Nyquist, and the SFDR against
-frequency of the worst sample and of the nominal tt parameters, are shown below (model, same run).
+frequency of the worst sample and of the nominal tt parameters, are shown below (model, the same
+runs).
 
 .. image:: plots/spectrum_fs10.png
 
@@ -325,6 +335,55 @@ c82b82b, averaged over the tone (extracted array).
 The branch currents are averaged over each segment's tone periods and add up to 5.89 mW, while
 the bench's own figure over the 64 periods of the record is 5.85 mW. The decoder's own power is
 not included.
+
+6.1 Decoupling and supply network
+---------------------------------
+
+The macro carries its own decoupling of thin-oxide NMOS gate capacitance to VSS (decap cell,
+``make decap``, schematic), as the table gives at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Capacitance, tt / ff_cold / ss_hot
+     - Gate area
+     - Gate leakage, tt / ff_cold / ss_hot
+   * - DVDD
+     - 180 / 189 / 171 pF
+     - 14,080 um2
+     - 6.3 / 32 / 1.3 uA
+   * - AVDD
+     - 20.0 pF at tt
+     - 1,560 um2
+     - 0.69 / 3.6 / 0.14 uA
+
+Each falling clock edge takes about 4.5 pC from DVDD in under 100 ps, nearly the same for every
+code. With 1 nH and 0.5 ohm in series with each of AVDD, DVDD and VSS, the supplies move as the
+next table gives over the 64 periods of the tone at tt, with the mismatch draws of CI sample 8
+(``make supply`` at commit 1554229, extracted array, schematic blocks and decap).
+
+.. list-table::
+   :header-rows: 1
+
+   * - At the macro's pins
+     - Worst in a period
+     - Before the next edge
+   * - DVDD less VSS
+     - -21.2 mV
+     - -3.0 mV
+   * - AVDD less VSS
+     - -26.0 mV
+     - -1.5 mV
+   * - VSS against board ground
+     - +76.6 mV
+     - +2.2 mV
+
+The tone behind the network differs from the same tone with ideal supplies by less than
+-104 dBc at every bin but its own, the image bin at -112.8 dBc, and its SFDR moves from 67.63 to
+67.57 dBc. At its own bin the tone is 113 ppm larger and 3.1 ps earlier, a change of gain and
+delay that the trim and the system's timing take up. VSS is one pin for that reason. The
+decoupling's leakage adds 8.4 uW at tt.
 
 7. Noise
 ========
@@ -391,7 +450,7 @@ The table gives the array's figures from ``make layout``, ``make gradients`` and
 
 The decoder was placed and routed by the kit's stock OpenROAD flow (flow/run.py) with the
 constraints of section 3. The table gives the figures of its bench in the CI run at commit
-c82b82b.
+1554229.
 
 .. list-table::
    :header-rows: 1

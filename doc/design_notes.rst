@@ -232,13 +232,38 @@ Fix. Only the held charge is weighted by the hold (with its half-period delay). 
 pair skew then lands within 0.14 dB of the formula near fs/10 and 1/sinc(fin/fs) above it near
 Nyquist, about 3.6 dB at 48.84 MHz, both checked by tests in both signs.
 
+1.17 The driver bench summed its charges too coarsely
+-----------------------------------------------------
+
+The first comparison of the model with dac_step put the model's clock-to-output delay 23 to 50 ps
+late at tt, ss_cold and ff_cold, and its same-code handoff area at -0.055 LSB ns against the
+circuit's -0.007 LSB ns.
+
+Cause. A same-side handoff carries gate feedthrough lobes of about -17, +5 and +11 fC that net to
+nearly zero. The driver bench summed its written output currents by the trapezoid rule, and at
+its reltol of 1e-3 the written points lie up to 0.9 ns apart after the edge. The sum read the
+same-side charge of a 32-unit cell as -0.31 fC and that of the binary cells with the other sign,
+against +0.007 fC with a 10 ps maximum step, so the unary and binary cells no longer cancelled as
+they do in the array. The bench also gave the model only the charge into the output a cell ends
+on, while the model sums P less N, and the other output took up to 0.19 fC (32 units, ss_cold).
+
+Fix. The sizes run of the driver bench integrates the current of every output on a 1 pF
+capacitor in the deck, which the simulator integrates with its own formula at no extra cost, and
+each charge is the charge into the output the cell ends on less that into the other output. The
+delay then came within 5.7 ps of dac_step and the handoff within 0.006 LSB ns at all three
+corners. Two causes that were tested first made no difference: a cell at rest and one after an
+opposite-side handoff gave the same charge within 0.001 fC, and both outputs held at the
+mid-scale level matched the interpolation between the two bench levels within 0.002 fC.
+
 2. Recorded runs
 ================
 
 2.1 CPU time
 ------------
 
-The runs of this section were made on the 8-core machine of the present sessions. ``rusage all``
+The runs of this section were made on the 8-core machine of the present sessions. Its seconds of
+analysis are those that ngspice's ``rusage all`` prints, which are elapsed time and not CPU time
+(section 2.12), so they read high wherever a run shared its core. ``rusage all``
 over dac_step at tt gave 18,058 Newton iterations and 5,736 time points (1,195 of them rejected)
 in 584 s of analysis, 530 s (91 %) of it in matrix load, so an iteration of the whole circuit
 costs 29 ms here against 19 ms for the same 18,059 iterations on the machine of the earlier
@@ -475,6 +500,10 @@ signoff/pending with these three attempts. The fourth record, made after the seg
 shortened to keep each run under 10 minutes of CPU, gave the same 0.030 LSB and an SFDR 0.011 dB
 apart, so more joins did not widen the difference. The single run took 45.2 minutes of CPU at
 tt, with never more runs than cores on the machine, and the seven segments 61.9 in all.
+A fifth record, with four segments of 16 samples and the decap cell (the tree of commit
+1554229), again gave 0.030 LSB and an SFDR 0.031 dB apart, with the largest difference in the
+first three samples after the junction at sample 48. The single run took 47.3 CPU-minutes
+(95,896 iterations) and the four segments 55.1 in all.
 
 2.6 Switching order and gradients
 ---------------------------------
@@ -614,3 +643,376 @@ signoff at tt.
 The width error of R3 is planted in the schematic generator, since the drawn array has one unit
 PCell for every unit. The whole-circuit benches simulate the extracted drawn array, so a
 schematic slip in the array reaches them only through LVS, which catches it.
+
+2.10 Model against the transistors
+----------------------------------
+
+dac_step plays 511, 512, 513, 511, 512, 513, 513, so a carry and a plain 1-LSB step land on each
+pair and the last code adds a same-code handoff. Its delay runs from CLK at the macro pin (DVDD/2
+on the falling edge) to the centroid of the plain step, that is the time of an ideal step with
+the same area. The 50 % point of the step was given up, because the handoff
+transient of every cell swings the output by several LSB around a 1-LSB step and crosses that
+level two or three times. The carry's excess area is its area against an ideal step at the clock
+crossing less that of the plain step on the same pair, scaled to the carry's height, which
+cancels the delay. Each final value is read 0.5 ns before the next output edge. In the older
+ten-code records the handoff at the position of the first carry matched the one five samples later
+within 0.0002 LSB ns at tt, ss_cold and ff_cold, so the start from the reset state does not
+disturb the first measured step. The table gives the figures of the CI run of commit 1554229
+(extracted array, no mismatch); the glitch impulse is the larger excess through the 25 ohm loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settle, worse carry
+     - Delay, pair A / B
+     - Carry excess, pair A / B
+     - Handoff
+     - Glitch impulse
+   * - tt
+     - 0.756 ns
+     - 575.7 / 575.7 ps
+     - -0.200 / -0.200 LSB ns
+     - -0.0072 LSB ns
+     - 0.039 pV s
+   * - ss_cold
+     - 1.116 ns
+     - 830.2 / 830.2 ps
+     - -0.197 / -0.196 LSB ns
+     - -0.0050 LSB ns
+     - 0.039 pV s
+   * - ss_hot
+     - 1.116 ns
+     - 822.5 / 822.6 ps
+     - -0.329 / -0.329 LSB ns
+     - -0.0078 LSB ns
+     - 0.064 pV s
+   * - fs_cold
+     - 0.927 ns
+     - 685.9 / 685.9 ps
+     - -0.249 / -0.249 LSB ns
+     - -0.0072 LSB ns
+     - 0.049 pV s
+   * - ff_cold
+     - 0.460 ns
+     - 447.6 / 447.6 ps
+     - -0.141 / -0.141 LSB ns
+     - -0.0060 LSB ns
+     - 0.028 pV s
+
+``make model-compare RUN=<signoff run folder>`` makes the nominal model runs of tt, ss_cold and
+ff_cold beside the run and compares them with its dac_step records, with the error spur of its
+dac_sine record at tt, and with the SFDR near fs/10 that the 1,024 superposed levels of its
+dac_static records give for each tt sample through the model's 8,192-sample record. The model's
+gradient term is left out of the comparison. It is the VSS grid estimate of the drawn array, and
+the extracted array holds devices and capacitance but no wire resistance, so no transistor run
+holds it. The areas are held to 0.02 LSB ns, the resolution of the driver bench: its charges moved
+by up to 0.14 fC (0.018 LSB ns) when its reltol was tightened tenfold. A handoff area below
+0.01 LSB ns is therefore bounded rather than checked. The table below is the comparison made from
+the CI run of commit 1554229.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Tolerance
+     - Result
+   * - tt delay, pair A / B
+     - 571.0 / 571.1 ps
+     - 575.7 / 575.7 ps
+     - 10 ps
+     - met
+   * - tt carry excess, pair A / B
+     - -0.193 / -0.193
+     - -0.200 / -0.200
+     - 0.02
+     - met
+   * - tt handoff
+     - -0.0022
+     - -0.0072
+     - 0.02
+     - met
+   * - ss_cold delay, pair A / B
+     - 825.4 / 825.6 ps
+     - 830.2 / 830.2 ps
+     - 10 ps
+     - met
+   * - ss_cold carry excess, pair A / B
+     - -0.296 / -0.297
+     - -0.197 / -0.196
+     - 0.02
+     - missed by 0.099 and 0.101
+   * - ss_cold handoff
+     - -0.0028
+     - -0.0050
+     - 0.02
+     - met
+   * - ff_cold delay, pair A / B
+     - 442.0 / 441.9 ps
+     - 447.6 / 447.6 ps
+     - 10 ps
+     - met
+   * - ff_cold carry excess, pair A / B
+     - -0.136 / -0.136
+     - -0.141 / -0.141
+     - 0.02
+     - met
+   * - ff_cold handoff
+     - -0.0004
+     - -0.0060
+     - 0.02
+     - met
+   * - tt error spur of the tone (bin 21)
+     - -84.9 dBc
+     - -79.8 dBc
+     - 3 dB
+     - missed by 5.1 dB
+   * - static SFDR near fs/10, tt samples 1 to 8
+     - 67.76 to 81.47 dBc
+     - 66.90 to 80.81 dBc
+     - 1 dB
+     - met, at most 0.86 dB apart (sample 8)
+
+Three attempts were made on what missed, each recorded with its table. The first two mended the
+driver bench's charges (section 1.17) and brought the delay, the handoff and the carry excess at
+tt and ff_cold within their tolerances. The third led the sizes run of the driver bench with one
+unmeasured edge, because its first opposite-side handoff after the operating point had not
+settled at ss_cold and split its charge between the outputs. That removed a charge term of
++0.070 LSB ns from the ss_cold excess and left the whole gap of about 0.10 LSB ns in the skew term,
+while the transistor excess barely moves from tt to ss_cold. The size offsets explain about
+0.05 LSB ns of it, and no block run separated the rest.
+
+The tone's error spur at tt stays 5 dB below the record. The record less the model, period by
+period, is a line plus a cubic of -0.27 LSB over the code range with 0.008 LSB rms left, the same in
+the seven-segment and the four-segment record. Three mechanisms were ruled out by runs: the
+static levels (the nominal dac_static levels less the model's hold a cubic of -0.0003 LSB), the
+output delay (0.1 ps in the difference) and same-side handoffs of the whole array into loaded
+outputs with ideal bias (linear in the code, -0.22 to +0.22 fC). The same array run with the real
+bias and with codes that change side was not made. Both misses are listed in signoff/pending
+(model-excess-ss-cold, model-sine-spur).
+
+2.11 Decoupling and the supply network
+--------------------------------------
+
+The decap cell holds 180 pF of inverted sg13_lv_nmos gate on DVDD and 20 pF on AVDD (12.8 fF/um2
+at 1.2 V and tt, ``make decap``, schematic). The table gives its capacitance and gate leakage at
+the three corners of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Gate area
+     - Capacitance, tt / ff_cold / ss_hot
+     - Leakage, tt / ff_cold / ss_hot
+   * - DVDD to VSS
+     - 14,080 um2
+     - 180 / 189 / 171 pF
+     - 6.3 / 32 / 1.3 uA
+   * - AVDD to VSS
+     - 1,560 um2
+     - 20.0 pF at tt
+     - 0.69 / 3.6 / 0.14 uA
+
+The leakage at tt adds 8.4 uW. ``make supply`` plays the tone of dac_sine at tt with the draws of
+CI sample 8, once with AVDD, DVDD and VSS each behind 1 nH and 0.5 ohm from ideal sources (the
+loads and pads stay on the board's supply and ground) and once with ideal supplies, in the four
+segments of dac_sine. It was run on the working tree just before commit 1554229, whose netlist
+and benches differed from that commit only in comments of the decap cell and in dac_sine's own
+time-out (extracted array, schematic blocks and decap). The network's ring cost about 2.6 times
+the time points of the ideal run (18,414 against 7,003 accepted in the first segment), about
+43 CPU-minutes a segment as the process table showed them, since the network deck's own control
+block leaves out ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Network
+     - Ideal supplies
+   * - DVDD less VSS at the pins, worst droop in a period / before the next edge
+     - -21.2 / -3.0 mV
+     -
+   * - AVDD less VSS, worst droop / before the next edge
+     - -26.0 / -1.5 mV
+     -
+   * - VSS against board ground, worst bounce / before the next edge
+     - +76.6 / +2.2 mV
+     -
+   * - SFDR of the 64-sample tone
+     - 67.57 dBc
+     - 67.63 dBc
+   * - Largest error spur (bin 14)
+     - -67.57 dBc
+     - -67.63 dBc
+   * - Image at fs/2 - fin
+     - -73.58 dBc
+     - -73.65 dBc
+   * - Supply power
+     - 5.83 mW
+     - 5.83 mW
+
+The difference record, network less ideal period by period, stays below -104.6 dBc at every bin
+but the tone's own (worst at bin 21). Its image bin is -112.8 dBc and its DC bin -111.5 dBc. The
+tone's own bin is -72.4 dBc, which is a gain of +113 ppm and a timing 3.1 ps earlier than with
+ideal supplies. That part is linear in the code, moves neither a harmonic nor the image, and the
+trim takes up the gain, so it is not counted as a spur of the supplies. VSS therefore stays one
+pin. The droop of DVDD stays within the 30 mV of the architecture at every edge of the tone.
+
+2.12 Cost of CI counted
+-----------------------
+
+Every ngspice run of the benches now ends with ``rusage all``, and benches/spicerun.py appends the
+process's own CPU time to each log, because the analysis time of the kit's ngspice is elapsed time
+and grows with the load of the machine (a run sharing its core printed 17.8 s against 8.9 s of
+CPU). ``python3 tools/cost.py build/signoff/qsdac`` sums both over the runs of each bench and
+corner. Commit 0e1afd5 was exported to a scratch folder, given the same ``rusage all`` lines, and
+run bench by bench at tt beside 3 to 12 other ngspice runs on the eight cores. The current column
+was run in the same way on the working tree of these changes, which includes the block decap
+(6 more circuit equations). The table gives iterations, time points (rejected among them) and the
+CPU of the whole ``signoff sim`` command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Iterations, 0e1afd5
+     - Iterations, now
+     - Time points (rejected), now
+     - CPU minutes, 0e1afd5
+     - CPU minutes, now
+   * - handoff
+     - 10,474
+     - 10,474
+     - 4,630 (41)
+     - 0.29
+     - 0.22
+   * - dac_static
+     - 1,309
+     - 1,317
+     - 0
+     - 1.19
+     - 1.09
+   * - trim
+     - 282
+     - 283
+     - 0
+     - 0.54
+     - 0.56
+   * - dac_function
+     - 23,305
+     - 18,799
+     - 5,904 (1,258)
+     - 11.41
+     - 10.00
+   * - dac_step
+     - 17,444
+     - 12,982
+     - 4,064 (851)
+     - 8.65
+     - 6.69
+   * - dac_sine
+     - 122,489
+     - 108,865
+     - 34,633 (7,391)
+     - 59.9
+     - 55.1
+   * - pairs
+     -
+     - 369
+     - 0
+     -
+     - 0.81
+   * - model
+     -
+     - 4,562
+     - 950 (172)
+     -
+     - 0.80
+   * - agreement
+     -
+     - 2,663
+     - 0
+     -
+     - 1.36
+   * - flow
+     -
+     -
+     -
+     -
+     - 2.32
+   * - decoder
+     -
+     -
+     -
+     - 0.10
+     - 0.10
+
+dac_step plays 7 codes in place of 10 (section 2.10), which removed 4,462 iterations a run (26 %);
+its present column comes from the CI run of commit 1554229, whose iterations do not depend on the
+load, and its CPU from a run at tt beside two others. dac_function plays 11 codes in place of 14. Codes 480, 992 and 511 were dropped, since the unary
+cells weigh the same and the transistor bench sees only how many are on, which 32, 512 and 1023
+already show, and the decoder's own testbench checks the thermometer of every code. That removed
+4,506 iterations a run (19 %). dac_sine plays four segments of 16 samples in place of seven, which
+removed 13,624 iterations (11 %). Each segment takes 13 to 14 CPU-minutes, which is over the
+10 minutes a run of the architecture's budget, but it starts with the other long benches and ends
+before them on eight cores. The segmented record differs from the single run by 0.030 LSB in its
+period means and 0.031 dB in SFDR, the same as with seven segments, since the difference lies in
+the first three samples after each junction.
+
+Each planted fault was run alone, in a copy of the project with its patch, as the one check that
+it aims at (``signoff run CONFIG --only =CHECK --items=ROW -j 1``, as the faults check runs it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Iterations
+     - CPU minutes
+     - Wall minutes
+   * - pair_b_swap
+     - pair_b
+     - 369
+     - 0.97
+     - 1.0
+   * - switch_bp_width
+     - pair_b
+     - 459
+     - 1.00
+     - 1.0
+   * - model_nominal_currents
+     - model_inl (4 samples)
+     - 10,680
+     - 6.37
+     - 6.6
+   * - decoder_phase_stuck
+     - decoder_bench
+     -
+     - 0.10
+     - 0.1
+   * - driver_no_overlap
+     - handoff_overlap (5 corners)
+     - 53,504
+     - 1.62
+     - 1.9
+   * - cs_array_drain_overrun, unit_width
+     - lvs
+     -
+     - 0.07 each
+     - 0.1 to 0.2
+
+The model bench grew from 35 to about 50 CPU-seconds a run with the driver bench's integrators and
+lead edge (section 1.17 and 2.10), about 10 CPU-minutes over its 40 runs in CI.
+
+``.ci/run`` in a fresh clone of commit 1554229, with an empty HOME on an otherwise idle 8-core
+machine, took 34.8 minutes and 224.3 CPU-minutes (user 221.9, system 2.3), against 32.1 and 211.1
+for commit c82b82b in an earlier session. pytest passed 350 tests in 82 s, signoff/cs_array.toml
+ended with SIGNOFF PASS, and signoff/qsdac.toml met its 27 rows in 1,634 s and caught its five
+faults in 318 s, then ended with SIGNOFF PASS. ``make cost RUN=<that run>`` sums the CPU of
+every ngspice process in it: dac_sine 54.6, dac_function 49.7, dac_step 33.6, model 33.3,
+dac_static 14.2, trim 9.2, agreement 6.2 and pairs 0.8 CPU-minutes (handoff's runs, made by
+signoff itself, carry no CPU line). The whole stays above the 180 CPU-minutes that design review
+R23 judged out of reach on this machine, and that row stays listed (ci-time).

@@ -217,3 +217,78 @@ transistor row on the schematic. The findings are numbered on from the first tab
        the image: at most -73.6 dBc near Nyquist over every corner and sample (commit 10c888e); a
        test sets a pair skew and finds the image of the formula in both signs. Charge per pair is
        not carried, since the driver bench measures charge per cell size
+
+3. Review of the model and the supplies
+=======================================
+
+With the model, the agreement bench, the flow and the planted faults in place, the model's dynamic
+terms, the supplies and the cost of CI were checked once more. The findings are numbered on from
+the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - model_inl compares INL, which charge and skew do not touch, so the sfdr row could rest on
+       dynamic terms wrong by a factor of 2 with no check failing. A net glitch area read
+       against the clock is mostly clock-to-output delay (-0.78 LSB ns for the tt carry, whose
+       output first moves 0.30 ns after CLK).
+     - blocks the specification
+     - dac_step prints the clock-to-output delay, the carry's excess area over a plain 1-LSB
+       step on the same pair and the same-code handoff area. The model carries an absolute
+       delay and reproduces these, dac_sine's error spur and, for each CI sample, the SFDR of
+       dac_static's superposed levels.
+     - dac_step prints delay_a_ps, delay_b_ps, excess_a_lsb_ns, excess_b_lsb_ns, handoff_lsb_ns
+       and glitch_pvs at every corner (CI run of commit 1554229: delay 448 ps at ff_cold to 830 ps at
+       ss_cold, carry excess -0.14 to -0.33 LSB ns, handoff -0.004 to -0.008 LSB ns); tests of an ideal
+       step delayed by a known time, of doublets of known size in both signs, of a factor of 2
+       and a swapped edge that must fail, and of missing or garbled records; ``make
+       model-compare`` on that run: 21 of the 24 comparisons met; the carry excess at
+       ss_cold and the tone's error spur at tt missed after three recorded attempts and are
+       listed in signoff/pending (design notes, section 2.10)
+   * - R22
+     - Every bench holds AVDD, DVDD and VSS ideal, while each falling edge draws 4.5 pC from
+       DVDD in under 100 ps. A supply run without mismatch passes by construction, since quad
+       switching makes that charge nearly code-independent.
+     - costs margin
+     - A recorded run plays the tone with the draws of tt sample 8 behind 1 nH and 0.5 ohm on
+       each of AVDD, DVDD and VSS and again with ideal supplies, and the difference record is
+       judged against -80 dBc at every bin.
+     - ``make supply`` at commit 1554229: every bin of the difference record but the
+       tone's own below -104.6 dBc, the image at -112.8 dBc; the tone's bin is -72.4 dBc, a gain
+       of +113 ppm and 3.1 ps of timing, linear in the code, so VSS stays one pin (design notes,
+       section 2.11)
+   * - R23
+     - The model, agreement, flow and faults add about 70 CPU-minutes, while the cheap cuts
+       save about 30, and three CI runs of the same benches spread by as much as a cut.
+     - costs margin
+     - Each addition is timed once alone, the step, function and sine sequences are cut to
+       their purpose, and a change is judged by each bench's Newton iterations at tt against
+       commit 0e1afd5.
+     - the table of each bench's Newton iterations at tt at commit 0e1afd5 and now, and the CPU
+       of each addition and fault timed once (design notes, section 2.12): dac_step 26 %,
+       dac_function 19 % and dac_sine 11 % fewer iterations; .ci/run of commit 1554229 in a clean clone took 34.8
+       minutes (within 40) and 224.3 CPU-minutes
+   * - R24
+     - 4.54 pC on the 150 pF first planned droops 30.3 mV, and a 2 nH, 1 ohm loop rings with it
+       at 291 MHz, within 3 % of the third clock harmonic.
+     - costs margin
+     - The decap block holds about 180 pF of thin-oxide MOS capacitance on DVDD, sized with the
+       ring included.
+     - the decap cell, 180 pF on DVDD and 20 pF on AVDD, in the top netlist; the supply run's DVDD
+       droop at most 21.2 mV in a period and 3.0 mV before the next edge (design notes, section
+       2.11); the power row still met (5.854 mW at tt, CI run of commit 1554229)
+   * - R25
+     - With six dac_step codes the next output edge comes 20 ns after each step, so a final
+       value read 20 ns after the edge falls into the next transition.
+     - minor
+     - dac_step reads each final value 0.5 ns before the next output edge, as the other
+       transient benches do.
+     - dac_step reads each final value 0.5 ns before the next output edge, and its settle time
+       ends at the next output edge; the step tests read the same times

@@ -33,7 +33,7 @@ PLOTS = ROOT / "doc" / "plots"
 
 
 def step_plot(runs):
-    time, columns = levels.load(runs / "dac_step" / "tt" / "levels.dat")
+    time, columns = levels.load(runs / "dac_step" / "tt" / "levels.dat", ("vclk",))
     signal = levels.differential(columns)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
     carries = levels.step_samples(stimulus.STEP)

@@ -31,10 +31,28 @@ ratio trim sets the full scale over -12 % to +11.3 % in steps of 0.75 %.
                                                       +------------+
 ```
 
+## Supplies and decoupling
+
+The macro has three supply pins, listed below with what each feeds. The output loads return to
+the board's supply, so AVDD carries only bias current.
+
+| Pin | Feeds | On-chip decoupling to VSS |
+|---|---|---|
+| AVDD | bias and trim DAC | 20 pF of thin-oxide NMOS gate |
+| DVDD | 72 switch drivers and the clock buffer | 180 pF of thin-oxide NMOS gate |
+| VSS | the common return, the 8 mA of the array included | |
+
+Each falling clock edge takes about 4.5 pC from DVDD in under 100 ps. With 1 nH and 0.5 ohm in
+series with each pin, DVDD less VSS droops at most 21.2 mV at an edge and 3.0 mV before the next
+one, against 30 mV allowed, and the tone's difference from a run with ideal supplies stays below
+-104 dBc at every bin but the tone's own, whose -72 dBc is a gain of +113 ppm and 3.1 ps of timing
+(`make supply` at commit 1554229, tt, CI mismatch sample 8, extracted array). VSS is therefore
+one pin. The decoupling leaks 7 uA at tt and 36 uA at ff_cold.
+
 ## Results
 
 The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run`
-printed it, in a fresh clone of commit c82b82b with an empty HOME (32.1 minutes, 211 minutes of
+printed it, in a fresh clone of commit 1554229 with an empty HOME (34.8 minutes, 224 minutes of
 CPU, on an otherwise idle 8-core machine). Every whole-circuit figure comes from the schematic
 with the drawn current-source array extracted (capacitance only) in place of its schematic; the
 handoff figures come from the schematic alone, since the handoff bench holds one cell and its own
@@ -49,18 +67,18 @@ its two planted faults caught by LVS.
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | function | at most 0 | 0 | codes | tt | met, extracted array |
-| sine_sfdr | at least 62 | 72.957 | dBc | tt | met, extracted array |
+| sine_sfdr | at least 62 | 72.982 | dBc | tt | met, extracted array |
 | dnl | at most 0.8 | 0.00017 | LSB | ss_hot | met, extracted array |
 | dnl_mismatch | at most 0.8 | 0.40036 | LSB | tt sample 5 | met, extracted array |
 | inl | at most 1.5 | 0.00032 | LSB | ss_hot | met, extracted array |
 | inl_mismatch | at most 1.5 | 0.72785 | LSB | tt sample 8 | met, extracted array |
-| settle | at most 5 | 1.1162 | ns | ss_cold | met, extracted array |
+| settle | at most 5 | 1.1161 | ns | ss_cold | met, extracted array |
 | fs_trimmed | at most 3 | 0.60309 | % | ff_cold | met, extracted array |
 | fs_trimmed_mismatch | at most 3 | 0.31966 | % | tt sample 1 | met, extracted array |
 | fs_untrimmed (stretch) | no limit | 0.51292 | % | tt | measured, extracted array (stretch) |
-| power | at most 12 | 5.8456 | mW | tt | met, extracted array |
-| sfdr | at least 62 | 67.349 | dBc | fs_cold sample 8 | met, model |
-| sfdr_nyquist (stretch) | at least 58 | 60.825 | dBc | ss_cold sample 8 | met, model (stretch) |
+| power | at most 12 | 5.854 | mW | tt | met, extracted array |
+| sfdr | at least 62 | 66.974 | dBc | fs_cold sample 8 | met, model |
+| sfdr_nyquist (stretch) | at least 58 | 60.39 | dBc | ss_cold sample 2 | met, model (stretch) |
 | model_inl | at most 0.2 | 0.05024 | LSB | tt sample 1 | met, model against extracted array |
 | decoder_bench | at most 0 | 0 | count | - | met, logic simulation |
 | decoder_reset | at most 0 | 0 | count | - | met, logic simulation |
@@ -88,6 +106,14 @@ The planted faults of signoff/qsdac.toml and what caught them in that run are li
 | the 1-unit cell's pair-B gates swapped in the top | pair_b | 1.0 LSB |
 | every driver's late PMOS as wide as its output PMOS | handoff_overlap | -88.4 ps (fs_cold) |
 | the model's cell currents replaced by nominal ones | model_inl | 0.49 LSB (tt sample 1) |
+
+Beside its row, dac_step prints the clock-to-output delay (CLK at the pin to the centroid of a
+1-LSB step: 576 ps at tt, 448 to 830 ps over the corners), the carry's excess area over a plain
+step (-0.14 to -0.33 LSB ns, a glitch impulse of at most 0.064 pV s) and the same-code handoff
+area (at most 0.008 LSB ns) on each pair. `make model-compare` on the same run reproduced 21 of
+the model's 24 comparisons with these records, with dac_sine's error spur and with the static
+SFDR of each tt sample. The carry excess at ss_cold and the tone's error spur at tt missed after
+three recorded attempts and are listed in signoff/pending with the other open items.
 
 ## Tools
 
@@ -124,8 +150,11 @@ switching order), `make rtl-test` (the decoder testbench). The recorded runs out
 `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and
 passives), `make trim-iref` (the trim with IREF off nominal), and the model's long records: `make
 model-yield` (SFDR near fs/10 over 1,000 draws of unit mismatch), `make model-samples` (the cell
-bench over 100 transistor mismatch samples), `make model-codes` and `make model-frequency`; their
-results are in the design notes. `make plots` draws the datasheet's curves from a run folder.
+bench over 100 transistor mismatch samples), `make model-codes` and `make model-frequency`, `make model-compare RUN=<run folder>` (the model
+against the step, tone and static records of a signoff run), `make decap` (the decoupling's
+capacitance and leakage), `make supply` (the tone behind a supply network) and `make cost
+RUN=<run folder>` (Newton iterations, time points and CPU of every ngspice run); their results
+are in the design notes. `make plots` draws the datasheet's curves from a run folder.
 
 ## Repository
 
@@ -135,9 +164,9 @@ results are in the design notes. `make plots` draws the datasheet's curves from 
 | layout/ | cs_array.py (gdstk) draws the array from the floor plan; unit_pcell.py draws the kit's unit PCell |
 | rtl/, tb/ | decoder.sv and its self-checking testbench |
 | benches/ | ngspice decks, their stimuli and the measurement scripts |
-| model/ | the Python model (equations, parameter files, spectrum, long records) and the trim procedure |
+| model/ | the Python model (equations, parameter files, spectrum, long records, comparison with the transistors) and the trim procedure |
 | flow/ | the decoder through the kit's OpenROAD flow: configuration, constraints and run script |
 | signoff/ | the locked limits, the configurations of the macro (qsdac.toml) and of the drawn array (cs_array.toml), and the pending list |
-| tests/ | measurement tests; cases/ holds inputs written here, faults/ the planted faults |
+| tests/ | measurement tests; cases/ holds inputs written here, fixtures/ a header that signoff wrote, faults/ the planted faults |
 | doc/ | datasheet, design review, design notes, and the datasheet's plots |
-| tools/ | floor plan and switching order, netlist generator, device tables |
+| tools/ | floor plan and switching order, netlist generator, device tables, plots, the cost of a run |
