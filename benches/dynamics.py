@@ -93,6 +93,7 @@ sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
+from measure import beyond_step, crossing, span, step_charge, step_time, window  # noqa: E402,F401
 from spicerun import BenchError, netlists  # noqa: E402
 
 MeasureError = measure.MeasureError
@@ -149,74 +150,6 @@ def read_record(path, names):
     if scale is None or scale.size < 2 or np.any(np.diff(scale) < 0):
         raise MeasureError(f"{path}: the scale is not an increasing record")
     return columns
-
-
-def window(time, signal, start, end):
-    time, signal = measure.record(time, signal, "a window")
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasureError(f"window {start:.4g} s to {end:.4g} s lies outside the record "
-                           f"({time[0]:.4g} s to {time[-1]:.4g} s)")
-    inside = (time > start) & (time < end)
-    points = np.concatenate([[start], time[inside], [end]])
-    values = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)]])
-    return points, values
-
-
-def crossing(time, signal, level, start, end, rising=True):
-    """First time in [start, end] at which the signal crosses level in the given direction."""
-    points, values = window(time, signal, start, end)
-    before, after = values[:-1], values[1:]
-    if rising:
-        found = np.nonzero((before < level) & (after >= level))[0]
-    else:
-        found = np.nonzero((before > level) & (after <= level))[0]
-    if found.size == 0:
-        direction = "rising" if rising else "falling"
-        raise MeasureError(f"no {direction} crossing of {level:.4g} from {start:.4g} s to {end:.4g} s")
-    i = found[0]
-    return float(points[i] + (level - before[i]) / (after[i] - before[i]) * (points[i + 1] - points[i]))
-
-
-def span(time, signal, start, end, integral=None):
-    """Area of the signal over [start, end] and its values at both ends.
-
-    The area is the trapezoid sum over the samples, or the rise of integral, a record of the
-    signal's running integral, where one is given.
-    """
-    points, values = window(time, signal, start, end)
-    if integral is None:
-        area = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
-    else:
-        _, ends = window(time, integral, start, end)
-        area = float(ends[-1] - ends[0])
-    return area, values[0], values[-1]
-
-
-def beyond_step(area, first, last, start, end, step):
-    """Area beyond an ideal step at time step, from first at start to last at end."""
-    if not start <= step <= end:
-        raise MeasureError(f"step at {step:.4g} s lies outside its window ({start:.4g} s to {end:.4g} s)")
-    return area - (first * (step - start) + last * (end - step))
-
-
-def step_time(area, first, last, start, end):
-    """Time of the ideal step from first at start to last at end that has the given area."""
-    if first == last:
-        raise MeasureError(f"no step from {start:.4g} s to {end:.4g} s")
-    return (area - last * end + first * start) / (first - last)
-
-
-def step_charge(time, signal, start, end, step):
-    """Area of the signal over [start, end] beyond an ideal step at time step.
-
-    The step runs from the signal's value at start to its value at end.
-    """
-    return beyond_step(*span(time, signal, start, end), start, end, step)
-
-
-def centroid(time, signal, start, end):
-    """Time of the ideal step from the value at start to the value at end that has the signal's area."""
-    return step_time(*span(time, signal, start, end), start, end)
 
 
 # ---------------------------------------------------------------- common deck parts

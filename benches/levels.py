@@ -21,7 +21,6 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-import dynamics  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -94,7 +93,7 @@ def step_samples(codes):
 def clock_edge(time, clock, dvdd, sample):
     """CLK at the macro pin crossing DVDD/2 on the falling edge that brings sample n out (ns)."""
     edge = stimulus.output_edge(sample)
-    return dynamics.crossing(time, clock, dvdd / 2, edge - 1.0, edge + 1.0, rising=False)
+    return measure.crossing(time, clock, dvdd / 2, edge - 1.0, edge + 1.0, rising=False)
 
 
 def step_area(time, signal, sample, clock_time):
@@ -104,7 +103,7 @@ def step_area(time, signal, sample, clock_time):
     the ideal step. Returns the area and the step height in LSB.
     """
     start, end = stimulus.read_time(sample - 1), stimulus.read_time(sample)
-    area = dynamics.step_charge(time, signal, start, end, clock_time) / NOMINAL_LSB_A
+    area = measure.step_charge(time, signal, start, end, clock_time) / NOMINAL_LSB_A
     height = (level_at(time, signal, end) - level_at(time, signal, start)) / NOMINAL_LSB_A
     return area, height
 

@@ -135,10 +135,7 @@ def sfdr_dbc(samples):
     if not np.all(np.isfinite(record)):
         raise MeasureError("sfdr record holds nan or inf")
 
-    # Single-sided amplitudes, so that a spur in the Nyquist bin of an
-    # even-length record is not read 6 dB high.
-    amplitude = np.abs(np.fft.rfft(record)) / record.size
-    amplitude[1:(record.size + 1) // 2] *= 2
+    amplitude = amplitudes(record)
     amplitude[0] = 0.0
 
     fundamental = int(np.argmax(amplitude))
@@ -161,7 +158,8 @@ class ErrorSpurs:
     image_bin: int
 
 
-def _amplitudes(record):
+def amplitudes(record):
+    # Single-sided, so that a spur in the Nyquist bin of an even-length record is not read 6 dB high
     amplitude = np.abs(np.fft.rfft(record)) / record.size
     amplitude[1:(record.size + 1) // 2] *= 2
     return amplitude
@@ -189,12 +187,12 @@ def error_spurs(samples, codes):
     coefficients, *_ = np.linalg.lstsq(line, record, rcond=None)
     error = record - line @ coefficients
 
-    carrier = _amplitudes(record)
+    carrier = amplitudes(record)
     carrier[0] = 0.0
     fundamental = int(np.argmax(carrier))
     if carrier[fundamental] == 0.0:
         raise MeasureError("error_spurs record has no signal above DC")
-    spectrum = _amplitudes(error)
+    spectrum = amplitudes(error)
     spectrum[0] = spectrum[fundamental] = 0.0
     spur = int(np.argmax(spectrum))
     image = record.size // 2 - fundamental
@@ -212,7 +210,7 @@ def ideal_codes(n=64, cycles=7, bits=BITS, phase=IDEAL_PHASE):
 
 
 # ---------------------------------------------------------------------------
-# Settling
+# Windows, crossings and step areas
 # ---------------------------------------------------------------------------
 
 def record(time, signal, what):
@@ -227,6 +225,73 @@ def record(time, signal, what):
         raise MeasureError(f"{what} time is not in order")
     return time, signal
 
+
+def window(time, signal, start, end):
+    time, signal = record(time, signal, "a window")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} s to {end:.4g} s lies outside the record "
+                           f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)]])
+    return points, values
+
+
+def crossing(time, signal, level, start, end, rising=True):
+    """First time in [start, end] at which the signal crosses level in the given direction."""
+    points, values = window(time, signal, start, end)
+    before, after = values[:-1], values[1:]
+    if rising:
+        found = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        found = np.nonzero((before > level) & (after <= level))[0]
+    if found.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} crossing of {level:.4g} from {start:.4g} s to {end:.4g} s")
+    i = found[0]
+    return float(points[i] + (level - before[i]) / (after[i] - before[i]) * (points[i + 1] - points[i]))
+
+
+def span(time, signal, start, end, integral=None):
+    """Area of the signal over [start, end] and its values at both ends.
+
+    The area is the trapezoid sum over the samples, or the rise of integral, a record of the
+    signal's running integral, where one is given.
+    """
+    points, values = window(time, signal, start, end)
+    if integral is None:
+        area = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
+    else:
+        _, ends = window(time, integral, start, end)
+        area = float(ends[-1] - ends[0])
+    return area, values[0], values[-1]
+
+
+def beyond_step(area, first, last, start, end, step):
+    """Area beyond an ideal step at time step, from first at start to last at end."""
+    if not start <= step <= end:
+        raise MeasureError(f"step at {step:.4g} s lies outside its window ({start:.4g} s to {end:.4g} s)")
+    return area - (first * (step - start) + last * (end - step))
+
+
+def step_time(area, first, last, start, end):
+    """Time of the ideal step from first at start to last at end that has the given area."""
+    if first == last:
+        raise MeasureError(f"no step from {start:.4g} s to {end:.4g} s")
+    return (area - last * end + first * start) / (first - last)
+
+
+def step_charge(time, signal, start, end, step):
+    """Area of the signal over [start, end] beyond an ideal step at time step.
+
+    The step runs from the signal's value at start to its value at end.
+    """
+    return beyond_step(*span(time, signal, start, end), start, end, step)
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
 
 def settle_ns(time, signal, edge_time, final, band, end_time=None):
     """Time in ns from edge_time until the signal last leaves final +/- band.

@@ -65,8 +65,8 @@ def network_fixture():
     source stay on the board's ideal AVDD and ground.
 
     The deck writes the supply currents alone, so this fixture carries a control block that runs
-    the tone as the deck's own block does, writes the pins as well, and quits. ngspice runs its
-    control blocks in order, so the deck's block is never reached.
+    the tone as the deck's own block does, writes the pins as well, prints the run's cost, and
+    quits. ngspice runs its control blocks in order, so the deck's block is never reached.
     """
     text = (HERE / "fixture.inc").read_text()
     macro = "XDUT AVDD DVDD 0 "
@@ -87,6 +87,7 @@ def network_fixture():
         ".control",
         *control_lines(),
         f"wrdata pins.dat {pins}",
+        "rusage all",
         "quit",
         ".endc",
         "",
@@ -147,12 +148,12 @@ def difference_spectrum(network, ideal):
     network, ideal = np.asarray(network, dtype=float), np.asarray(ideal, dtype=float)
     if network.shape != ideal.shape or network.ndim != 1 or network.size < 8:
         raise measure.MeasureError("the two records must be one-dimensional and of one length, at least 8")
-    carrier = measure._amplitudes(ideal)
+    carrier = measure.amplitudes(ideal)
     carrier[0] = 0.0
     fundamental = int(np.argmax(carrier))
     if carrier[fundamental] == 0.0:
         raise measure.MeasureError("the ideal record has no tone")
-    spectrum = measure._amplitudes(network - ideal)
+    spectrum = measure.amplitudes(network - ideal)
     with np.errstate(divide="ignore"):
         return 20 * np.log10(spectrum / carrier[fundamental]), fundamental
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dynamics  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CURRENT = 125e-6
@@ -38,16 +39,16 @@ def doublet(time, at, charge, width=30e-12):
 @pytest.mark.parametrize("delay", [0.0, 3e-12, -7e-12, 41.5e-12])
 def test_delayed_step_gives_its_skew(delay):
     time = time_axis()
-    reference = dynamics.crossing(time, ramp_step(time, 2e-9), CURRENT / 2, 1e-9, 4e-9)
-    delayed = dynamics.crossing(time, ramp_step(time, 2e-9 + delay), CURRENT / 2, 1e-9, 4e-9)
+    reference = measure.crossing(time, ramp_step(time, 2e-9), CURRENT / 2, 1e-9, 4e-9)
+    delayed = measure.crossing(time, ramp_step(time, 2e-9 + delay), CURRENT / 2, 1e-9, 4e-9)
     assert delayed - reference == pytest.approx(delay, abs=1e-15)
 
 
 def test_falling_crossing_and_first_crossing_only():
     time = time_axis()
     signal = ramp_step(time, 2e-9, high=1.2) - ramp_step(time, 6e-9, high=1.2)
-    assert dynamics.crossing(time, signal, 0.6, 0, END, rising=False) == pytest.approx(6e-9, abs=1e-15)
-    assert dynamics.crossing(time, signal, 0.6, 0, END) == pytest.approx(2e-9, abs=1e-15)
+    assert measure.crossing(time, signal, 0.6, 0, END, rising=False) == pytest.approx(6e-9, abs=1e-15)
+    assert measure.crossing(time, signal, 0.6, 0, END) == pytest.approx(2e-9, abs=1e-15)
 
 
 def test_gate_times_from_a_record():
@@ -72,23 +73,23 @@ def test_doublet_gives_its_charge(charge):
     time = time_axis(20001)
     signal = ramp_step(time, 2e-9) + doublet(time, 2.1e-9, charge)
     net = charge / 2
-    assert dynamics.step_charge(time, signal, 1e-9, 9e-9, 2e-9) == pytest.approx(net, rel=1e-4)
+    assert measure.step_charge(time, signal, 1e-9, 9e-9, 2e-9) == pytest.approx(net, rel=1e-4)
 
 
 def test_late_step_reads_as_charge_and_centroid():
     time = time_axis()
     late = 20e-12
     signal = ramp_step(time, 2e-9 + late)
-    assert dynamics.step_charge(time, signal, 1e-9, 9e-9, 2e-9) == pytest.approx(-CURRENT * late, rel=1e-6)
-    assert dynamics.centroid(time, signal, 1e-9, 9e-9) == pytest.approx(2e-9 + late, abs=1e-16)
+    assert measure.step_charge(time, signal, 1e-9, 9e-9, 2e-9) == pytest.approx(-CURRENT * late, rel=1e-6)
+    assert measure.step_time(*measure.span(time, signal, 1e-9, 9e-9), 1e-9, 9e-9) == pytest.approx(2e-9 + late, abs=1e-16)
     falling = ramp_step(time, 3e-9, low=CURRENT, high=0.0)
-    assert dynamics.centroid(time, falling, 1e-9, 9e-9) == pytest.approx(3e-9, abs=1e-16)
+    assert measure.step_time(*measure.span(time, falling, 1e-9, 9e-9), 1e-9, 9e-9) == pytest.approx(3e-9, abs=1e-16)
 
 
 def test_charge_window_between_samples():
     time = time_axis(11)
     signal = np.full(time.shape, CURRENT)
-    assert dynamics.step_charge(time, signal, 0.5e-9, 7.3e-9, 1e-9) == pytest.approx(0.0, abs=1e-24)
+    assert measure.step_charge(time, signal, 0.5e-9, 7.3e-9, 1e-9) == pytest.approx(0.0, abs=1e-24)
 
 
 def running_integral(time, signal):
@@ -104,9 +105,9 @@ def test_integral_record_gives_the_area_of_coarse_samples():
     time = time_axis(201)
     signal = np.interp(time, fine, wave)
     integral = np.interp(time, fine, running_integral(fine, wave))
-    area, first, last = dynamics.span(time, signal, 1e-9, 9e-9, integral)
-    assert dynamics.beyond_step(area, first, last, 1e-9, 9e-9, 2e-9) == pytest.approx(charge / 2, rel=1e-3)
-    assert abs(dynamics.step_charge(time, signal, 1e-9, 9e-9, 2e-9)) < 0.01 * charge
+    area, first, last = measure.span(time, signal, 1e-9, 9e-9, integral)
+    assert measure.beyond_step(area, first, last, 1e-9, 9e-9, 2e-9) == pytest.approx(charge / 2, rel=1e-3)
+    assert abs(measure.step_charge(time, signal, 1e-9, 9e-9, 2e-9)) < 0.01 * charge
 
 
 def test_output_span_takes_p_less_n():
@@ -130,20 +131,20 @@ def test_noise_scaling():
 def test_no_crossing_fails():
     time = time_axis()
     with pytest.raises(MeasureError, match="no rising crossing"):
-        dynamics.crossing(time, np.zeros(time.shape), 0.6, 1e-9, 2e-9)
+        measure.crossing(time, np.zeros(time.shape), 0.6, 1e-9, 2e-9)
 
 
 @pytest.mark.parametrize("start, end, step", [(-1e-9, 5e-9, 1e-9), (1e-9, 11e-9, 2e-9), (1e-9, 5e-9, 6e-9)])
 def test_window_outside_fails(start, end, step):
     time = time_axis()
     with pytest.raises(MeasureError):
-        dynamics.step_charge(time, ramp_step(time, 2e-9), start, end, step)
+        measure.step_charge(time, ramp_step(time, 2e-9), start, end, step)
 
 
 def test_flat_record_has_no_centroid():
     time = time_axis()
     with pytest.raises(MeasureError, match="no step"):
-        dynamics.centroid(time, np.full(time.shape, CURRENT), 1e-9, 9e-9)
+        measure.step_time(*measure.span(time, np.full(time.shape, CURRENT), 1e-9, 9e-9), 1e-9, 9e-9)
 
 
 def test_nan_in_record_fails():
@@ -151,7 +152,7 @@ def test_nan_in_record_fails():
     signal = ramp_step(time, 2e-9)
     signal[100] = np.nan
     with pytest.raises(MeasureError, match="nan"):
-        dynamics.step_charge(time, signal, 1e-9, 9e-9, 2e-9)
+        measure.step_charge(time, signal, 1e-9, 9e-9, 2e-9)
 
 
 RECORD = " time v(gap_u1) i(vp_size1)\n 0.0 0.0 1e-6\n 1e-9 0.6 2e-6\n 2e-9 1.2 3e-6\n"

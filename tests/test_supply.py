@@ -52,7 +52,7 @@ def test_network_fixture_puts_only_the_macro_behind_the_network():
 def test_network_fixture_runs_the_deck_control_then_quits():
     block = re.search(r"(?ms)^\.control\n(.*?)^\.endc", supply.network_fixture())[1].splitlines()
     assert block[:len(supply.control_lines())] == supply.control_lines()
-    assert block[-2:] == ["wrdata pins.dat v(avdd_pin) v(dvdd_pin) v(vss_pin)", "quit"]
+    assert block[-3:] == ["wrdata pins.dat v(avdd_pin) v(dvdd_pin) v(vss_pin)", "rusage all", "quit"]
 
 
 def test_an_earlier_control_block_that_quits_runs_the_analysis_once(tmp_path):
