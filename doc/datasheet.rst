@@ -340,7 +340,7 @@ not included.
 ---------------------------------
 
 The macro carries its own decoupling of thin-oxide NMOS gate capacitance to VSS (decap cell,
-``make decap``, schematic), as the table gives at 1.2 V.
+``make decap`` at commit c2e8a17, schematic), as the table gives at 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +354,7 @@ The macro carries its own decoupling of thin-oxide NMOS gate capacitance to VSS 
      - 14,080 um2
      - 6.3 / 32 / 1.3 uA
    * - AVDD
-     - 20.0 pF at tt
+     - 20.0 / 20.9 / 18.9 pF
      - 1,560 um2
      - 0.69 / 3.6 / 0.14 uA
 

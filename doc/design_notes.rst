@@ -237,7 +237,9 @@ Nyquist, about 3.6 dB at 48.84 MHz, both checked by tests in both signs.
 
 The first comparison of the model with dac_step put the model's clock-to-output delay 23 to 50 ps
 late at tt, ss_cold and ff_cold, and its same-code handoff area at -0.055 LSB ns against the
-circuit's -0.007 LSB ns.
+circuit's -0.007 LSB ns. These runs, and those below, were made on the working tree before commit
+1554229: nominal model runs against dac_step on the extracted array, and the driver bench's sizes
+run alone at tt on the schematic.
 
 Cause. A same-side handoff carries gate feedthrough lobes of about -17, +5 and +11 fC that net to
 nearly zero. The driver bench summed its written output currents by the trapezoid rule, and at
@@ -775,7 +777,9 @@ the CI run of commit 1554229.
      - 1 dB
      - met, at most 0.86 dB apart (sample 8)
 
-Three attempts were made on what missed, each recorded with its table. The first two mended the
+Three attempts were made on what missed, each recorded with its table, on the working tree
+before commit 1554229 (model runs and block runs on the schematic, against the same dac_step
+records). The first two mended the
 driver bench's charges (section 1.17) and brought the delay, the handoff and the carry excess at
 tt and ff_cold within their tolerances. The third led the sizes run of the driver bench with one
 unmeasured edge, because its first opposite-side handoff after the operating point had not
@@ -797,7 +801,7 @@ bias and with codes that change side was not made. Both misses are listed in sig
 --------------------------------------
 
 The decap cell holds 180 pF of inverted sg13_lv_nmos gate on DVDD and 20 pF on AVDD (12.8 fF/um2
-at 1.2 V and tt, ``make decap``, schematic). The table gives its capacitance and gate leakage at
+at 1.2 V and tt, ``make decap`` at commit c2e8a17, schematic). The table gives its capacitance and gate leakage at
 the three corners of the bench.
 
 .. list-table::
@@ -813,7 +817,7 @@ the three corners of the bench.
      - 6.3 / 32 / 1.3 uA
    * - AVDD to VSS
      - 1,560 um2
-     - 20.0 pF at tt
+     - 20.0 / 20.9 / 18.9 pF
      - 0.69 / 3.6 / 0.14 uA
 
 The leakage at tt adds 8.4 uW. ``make supply`` plays the tone of dac_sine at tt with the draws of
@@ -870,8 +874,8 @@ and grows with the load of the machine (a run sharing its core printed 17.8 s ag
 CPU). ``python3 tools/cost.py build/signoff/qsdac`` sums both over the runs of each bench and
 corner. Commit 0e1afd5 was exported to a scratch folder, given the same ``rusage all`` lines, and
 run bench by bench at tt beside 3 to 12 other ngspice runs on the eight cores. The current column
-was run in the same way on the working tree of these changes, which includes the block decap
-(6 more circuit equations). The table gives iterations, time points (rejected among them) and the
+was run in the same way on the working tree before commit 1554229, which includes the block decap
+(6 more circuit equations); every whole-circuit run has the extracted array. The table gives iterations, time points (rejected among them) and the
 CPU of the whole ``signoff sim`` command.
 
 .. list-table::
@@ -1016,3 +1020,10 @@ every ngspice process in it: dac_sine 54.6, dac_function 49.7, dac_step 33.6, mo
 dac_static 14.2, trim 9.2, agreement 6.2 and pairs 0.8 CPU-minutes (handoff's runs, made by
 signoff itself, carry no CPU line). The whole stays above the 180 CPU-minutes that design review
 R23 judged out of reach on this machine, and that row stays listed (ci-time).
+
+Commit c2e8a17 moved the step and crossing measurements into benches/measure.py and gave the
+supply run's network deck its rusage line. ``.ci/run`` in a fresh clone of it, with an empty HOME on
+an otherwise idle 8-core machine, took 32.7 minutes and 210.1 CPU-minutes (user 208.0, system 2.1)
+and printed the same figures as the run of commit 1554229, every row met and every fault caught.
+The two runs differ by 14 CPU-minutes on the same benches, as much as the cuts of this section,
+which is why iterations and not CPU judge a change.

@@ -274,7 +274,7 @@ the second table.
      - the table of each bench's Newton iterations at tt at commit 0e1afd5 and now, and the CPU
        of each addition and fault timed once (design notes, section 2.12): dac_step 26 %,
        dac_function 19 % and dac_sine 11 % fewer iterations; .ci/run of commit 1554229 in a clean clone took 34.8
-       minutes (within 40) and 224.3 CPU-minutes
+       minutes (within 40) and 224.3 CPU-minutes, and of commit c2e8a17 32.7 minutes and 210.1
    * - R24
      - 4.54 pC on the 150 pF first planned droops 30.3 mV, and a 2 nH, 1 ohm loop rings with it
        at 291 MHz, within 3 % of the third clock harmonic.

@@ -47,13 +47,15 @@ series with each pin, DVDD less VSS droops at most 21.2 mV at an edge and 3.0 mV
 one, against 30 mV allowed, and the tone's difference from a run with ideal supplies stays below
 -104 dBc at every bin but the tone's own, whose -72 dBc is a gain of +113 ppm and 3.1 ps of timing
 (`make supply` at commit 1554229, tt, CI mismatch sample 8, extracted array). VSS is therefore
-one pin. The decoupling leaks 7 uA at tt and 36 uA at ff_cold.
+one pin. The decoupling leaks 7 uA at tt and 36 uA at ff_cold (`make decap` at commit c2e8a17,
+schematic).
 
 ## Results
 
 The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run`
-printed it, in a fresh clone of commit 1554229 with an empty HOME (34.8 minutes, 224 minutes of
-CPU, on an otherwise idle 8-core machine). Every whole-circuit figure comes from the schematic
+printed it, in a fresh clone of commit c2e8a17 with an empty HOME (32.7 minutes, 210 minutes of
+CPU, on an otherwise idle 8-core machine). The CI run of commit 1554229, which the documents also
+name, printed the same figures. Every whole-circuit figure comes from the schematic
 with the drawn current-source array extracted (capacitance only) in place of its schematic; the
 handoff figures come from the schematic alone, since the handoff bench holds one cell and its own
 unit sources. The model rows come from the Python model with its parameters from the cell and
@@ -107,10 +109,11 @@ The planted faults of signoff/qsdac.toml and what caught them in that run are li
 | every driver's late PMOS as wide as its output PMOS | handoff_overlap | -88.4 ps (fs_cold) |
 | the model's cell currents replaced by nominal ones | model_inl | 0.49 LSB (tt sample 1) |
 
-Beside its row, dac_step prints the clock-to-output delay (CLK at the pin to the centroid of a
+In the same CI run (extracted array), dac_step printed beside its row the clock-to-output delay (CLK at the pin to the centroid of a
 1-LSB step: 576 ps at tt, 448 to 830 ps over the corners), the carry's excess area over a plain
 step (-0.14 to -0.33 LSB ns, a glitch impulse of at most 0.064 pV s) and the same-code handoff
-area (at most 0.008 LSB ns) on each pair. `make model-compare` on the same run reproduced 21 of
+area (at most 0.008 LSB ns) on each pair. `make model-compare` on the same run (model against
+extracted array) reproduced 21 of
 the model's 24 comparisons with these records, with dac_sine's error spur and with the static
 SFDR of each tt sample. The carry excess at ss_cold and the tone's error spur at tt missed after
 three recorded attempts and are listed in signoff/pending with the other open items.
