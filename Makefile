@@ -5,11 +5,13 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
+comma   := ,
+space   := $(subst ,, )
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists netlists-check gradients tables sim test check pending plots tight tight-sine sine-single crossings trim-iref layout layout-plot clean \
-        model-yield model-codes model-frequency model-samples model-compare decap supply cost
+        model-yield model-codes model-frequency model-samples model-compare step-record decap supply cost
 
 all: deps netlists-check rtl layout
 
@@ -161,17 +163,30 @@ supply: all
 	$(SIGNOFF) sim build/supply.toml supply --corner tt --out build/supply/run
 
 # ---------------------------------------------------------------- model against transistors
-# The model against the transistor records of a signoff run: dac_step at tt, ss_cold and ff_cold,
-# dac_sine's error spur at tt and dac_static's eight tt samples. The run has the model only with
-# mismatch, so the nominal model runs of the three corners are made beside it when missing.
+# The seven-code step sequence (carry, plain step and handoff on each pair) at tt, ss_cold and
+# ff_cold: delay, carry excess and handoff area. CI plays its first five codes alone.
 COMPARE_CORNERS := tt ss_cold ff_cold
+STEPS           ?= build/step-record
 
+step-record: all
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/qsdac.toml"' 'name = "qsdac"' '[[bench]]' 'name = "dac_step_record"' \
+	  'command = "python3 benches/transient.py step-record"' \
+	  'cell = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf", "decap"]' 'minutes = 60' \
+	  > build/step-record.toml
+	$(SIGNOFF) sim build/step-record.toml dac_step_record --corner $(subst $(space),$(comma),$(COMPARE_CORNERS)) \
+	  --samples 0 --out $(STEPS)
+
+# The model against the transistor records: the step records above, dac_sine's error spur at tt
+# and dac_static's eight tt samples of the signoff run RUN. The run has the model only with
+# mismatch, so the nominal model runs of the three corners are made beside it when missing.
 model-compare:
+	@test -d $(STEPS)/spec/dac_step_record || { echo "no step records in $(STEPS): make step-record"; exit 1; }
 	@for corner in $(COMPARE_CORNERS); do \
 	  test -f $(RUN)/nominal/$$corner/spec/model/$$corner/dynamics.json || \
 	    $(SIGNOFF) sim signoff/qsdac.toml model --corner $$corner --samples 0 --out $(RUN)/nominal/$$corner || exit 1; \
 	done
-	$(PYTHON) model/compare.py $(RUN) --nominal $(RUN)/nominal
+	$(PYTHON) model/compare.py $(RUN) --nominal $(RUN)/nominal --steps $(STEPS)
 
 # Cell currents of 100 transistor mismatch samples at tt (the cell bench alone), then the INL,
 # DNL and static SFDR of each through the model.

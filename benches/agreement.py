@@ -2,19 +2,6 @@
 # ---------------------------------------------------------------------------
 # agreement.py  model INL against the transistors at unused codes
 # ---------------------------------------------------------------------------
-"""The model's INL against the whole circuit's at 64 codes that no parameter came from.
-
-The model takes its cell currents and conductances from the cell bench (cells.py) of the same
-corner and sample, never from a whole-circuit run. The whole circuit's levels come from one
-static continuation (oplevels.solve) through codes 0, the 64 codes and 1023, so both INLs are
-read against the endpoint line of their own codes 0 and 1023. The 64 codes are drawn once with a
-fixed seed from the codes that dac_static does not solve.
-
-draw_check_lsb compares the full-scale current of output P of both at code 1023, which shows
-that the cell bench's units took the same mismatch draws as the whole circuit: other draws would
-move it by about 0.6 LSB (1,023 units of 2 %), matched ones by the cells' own devices only.
-"""
-
 import sys
 from pathlib import Path
 

@@ -2,16 +2,6 @@
 # ---------------------------------------------------------------------------
 # levels.py  figures of the whole-circuit transient benches
 # ---------------------------------------------------------------------------
-"""Reads the load currents that a transient bench wrote and prints its figures.
-
-    python3 benches/levels.py function|step|sine [FILE]
-    python3 benches/levels.py compare RUN RUN       two runs of dac_sine, period by period
-
-FILE defaults to levels.dat in $SIGNOFF_DIR. The file holds wrdata pairs of time and
-i(vsensep), i(vsensen), for the step also v(clk), and for the sine also i(vavdd), i(vdvdd). A
-sine RUN is one such file or a run folder of segments.
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -177,6 +167,12 @@ def step_file(path, dvdd, codes=stimulus.STEP):
     return step_figures(time, differential(columns), codes, clock, dvdd)
 
 
+def settle_file(path, codes=stimulus.SETTLE):
+    """Settling figures of a dac_step record of CI's sequence, which holds no plain step."""
+    time, columns = load(path, ("vclk",))
+    return step_figures(time, differential(columns), codes)
+
+
 # ---------------------------------------------------------------- sine
 def period_means(time, signal, first, count):
     """Mean of the output over each clock period, the zero-order hold that the spectrum sees."""
@@ -288,7 +284,7 @@ def main(arguments):
         elif kind == "sine":
             figures = sine_figures(run_parts(path), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
         elif kind == "step":
-            figures = step_file(path, float(os.environ["SIGNOFF_DVDD"]))
+            figures = settle_file(path)
         else:
             time, columns = load(path)
             figures = function_figures(time, differential(columns))

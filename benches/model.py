@@ -2,15 +2,6 @@
 # ---------------------------------------------------------------------------
 # model.py  model bench: cell benches, then the Python model
 # ---------------------------------------------------------------------------
-"""The model bench of one corner and sample.
-
-It runs the cell bench (cells.py) and the driver bench (dynamics.py) in the run's folder, with the
-corner's header and the sample's seed, reads the two parameter files they write, and evaluates the
-model (model/dac.py). No whole-circuit run is read. Each parameter file carries the corner and
-seed of the bench that wrote it, and both must equal the run's own; model.txt in the folder names
-the files with them, beside the table of spurs by mechanism.
-"""
-
 import os
 import sys
 from pathlib import Path

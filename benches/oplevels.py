@@ -2,28 +2,6 @@
 # ---------------------------------------------------------------------------
 # oplevels.py  whole-circuit operating points for dac_static and trim
 # ---------------------------------------------------------------------------
-"""Static output levels of the whole macro from operating points.
-
-    python3 benches/oplevels.py static     dac_static: DNL, INL, superposition error
-    python3 benches/oplevels.py trim       trim: trim code and full-scale error
-    python3 benches/oplevels.py pairs      pairs: pair B's levels against pair A's
-
-Run by signoff as command benches: the corner and sample come from $SIGNOFF_HEADER, the cells
-from $SIGNOFF_NETLIST, and the work is done in $SIGNOFF_DIR. The trim deck at 27 C and 1.2 V is
-written here from the corner's header, with only its temperature and supplies replaced.
-
-The code points are .dc sweeps of the index source VINDEX (see spicerun.py), so each point
-starts from the solution of the one before. A sweep starts from nodesets, and it reaches every
-later code through a held point, at which the drivers are moved to the new code while the other
-nodes are kept at their nodeset values, and then solves that code free. Every switch gate is
-checked against its code at every point, held or free, before a level is used.
-
-dac_static solves the held-out codes first and the codes of the linearity second, each sweep from
-the seed's nodesets, so that a state jump carried along one sweep shows as a superposition error.
-trim solves code 1023 at 27 C and 1.2 V from scratch, then the untrimmed and trimmed points at the
-corner in one sweep from the nodesets of that first solution.
-"""
-
 import re
 import sys
 from pathlib import Path

@@ -1,32 +1,6 @@
 # ---------------------------------------------------------------------------
 # spicerun.py  ngspice runs of the whole-circuit command benches
 # ---------------------------------------------------------------------------
-"""What every whole-circuit command bench shares: the signoff environment, one ngspice run in a
-folder of its own, raw files, and the operating-point deck with its seed solution.
-
-CLK is held low in an operating-point deck, so every driver's master latch holds its state and the
-output latch passes it. Each master latch node is tied through 1 kohm to the Q source of its own
-level, which sets the state without .nodeset (ngspice drops nodesets when it falls back to gmin
-stepping). At the solution those resistors carry no current.
-
-A deck solves one code or a continuation. Node CODE carries the code in volts, and the Q sources
-of static_drive.inc follow it. In a continuation VINDEX is swept by .dc over 0, 1, 2, ... and
-tables of the index set CODE, TRIMCODE and HOLD, so each point starts from the solution of the one
-before. Every new analysis in an ngspice session starts from zero and the nodesets again, and
-within a .dc sweep only its first point does. itl2 is raised to the 100 iterations of itl1, since
-that first point needs as many as an op started from the nodesets.
-
-gmin is set to 1e-15. ngspice ends gmin stepping with gmin on every node, and 1e-12 S at the gates
-of 1,160 unit sources draws 0.7 nA through the VBN filter resistor at 85 C, which moved VBN by
-69 uV and the full scale by 0.05 % whenever one point fell back to gmin stepping.
-
-rshunt puts 1e-14 S from every node to ground. Without it the free point after a held one at
-code 352 (tt, extracted array) ended in a singular matrix at internal nodes of switches that are
-off, and the sweep had to start again through a transient operating point; with 1e-15 S the same
-happened at code 768. The internal gates of the unit sources then draw 5 pA through the VBN
-filter, a gain of 6 ppm (17 nA at code 768), which the endpoint line takes out.
-"""
-
 import os
 import re
 import subprocess

@@ -1,11 +1,6 @@
 # ---------------------------------------------------------------------------
 # stimulus.py  code sequences and sample timing of the transient benches
 # ---------------------------------------------------------------------------
-"""Code sequences of dac_function, dac_step and dac_sine, and the times at which their levels are read.
-
-tools/netlists.py writes the PWL includes benches/stimulus_<bench>.inc from these (make netlists).
-"""
-
 import sys
 from pathlib import Path
 
@@ -29,7 +24,11 @@ FUNCTION = [0, 0, 1023, 1023, 1, 2, 4, 8, 16, 32, 512]
 # 512s lie three samples apart. The last 513 adds a same-code handoff. The first carry comes on
 # the second edge after the reset handoff, where the old ten-code records had a same-code handoff
 # whose area matched the one five samples later within 0.0002 LSB ns at tt, ss_cold and ff_cold.
+# The model's step comparison reads this record (make step-record).
 STEP = [511, 512, 513, 511, 512, 513, 513]
+
+# The settling row needs only the carry on each pair, so CI plays the record's first five codes.
+SETTLE = STEP[:5]
 
 SINE_SAMPLES = 64
 SINE_CYCLES = 7
@@ -67,7 +66,7 @@ def check_segments(segments, count=SINE_SAMPLES):
         raise ValueError(f"segments {segments} do not cover samples 0 to {count - 1} once in order")
 
 
-SEQUENCES = {"function": FUNCTION, "step": STEP, "sine": sine_sequence()}
+SEQUENCES = {"function": FUNCTION, "step": SETTLE, "sine": sine_sequence()}
 
 
 # ---------------------------------------------------------------- timing

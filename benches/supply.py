@@ -2,13 +2,6 @@
 # ---------------------------------------------------------------------------
 # supply.py  the tone behind a board supply network
 # ---------------------------------------------------------------------------
-"""Plays the dac_sine tone at one mismatch sample twice, with ideal supplies and with AVDD, DVDD
-and VSS each behind a series inductance and resistance, and prints the droop at the macro's pins
-and the spectrum of the difference between the two records.
-
-    signoff sim CONFIG supply --corner tt --samples 1   (make supply)
-"""
-
 import os
 import re
 import sys

@@ -2,20 +2,6 @@
 # ---------------------------------------------------------------------------
 # transient.py  whole-circuit transient benches through the decoder
 # ---------------------------------------------------------------------------
-"""Runs dac_function, dac_step or dac_sine at one corner and sample, and prints its figures.
-
-    python3 benches/transient.py function|step|sine|sine-single
-
-The deck is benches/dac_<name>.sp, run with the corner's header and cells. Its first operating
-point starts from nodesets that a solve of the same circuit at code 512 gives (see spicerun.py),
-because ngspice otherwise falls back to gmin stepping, which takes minutes on the whole circuit.
-
-sine plays the tone as the segments of stimulus.SINE_SEGMENTS side by side, each in a folder of
-its own with one ngspice thread, and joins their period means. QSDAC_SEGMENT_WORKERS limits how
-many run at once on a shared machine. sine-single plays the whole record in one run, as a recorded
-reference for the segments.
-"""
-
 import os
 import re
 import sys
@@ -30,7 +16,7 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
-MINUTES = {"function": 50, "step": 50, "sine": 45, "sine-single": 110}
+MINUTES = {"function": 50, "step": 40, "step-record": 50, "sine": 45, "sine-single": 110}
 
 
 def expanded(path, replaced=None):
@@ -125,13 +111,16 @@ def run(name):
     if name == "sine":
         parts = levels.run_parts(run_segments(folder, header, netlist, nodesets, workers=segment_workers()))
         return levels.sine_figures(parts, vdd, dvdd)
-    bench = "sine" if name == "sine-single" else name
+    bench = {"sine-single": "sine", "step-record": "step"}.get(name, name)
+    replaced = {"stimulus_step.inc": stimulus.include("step", stimulus.STEP)} if name == "step-record" else None
     link_decoder(folder)
-    spicerun.simulate(folder, f"dac_{bench}", deck(bench, header, netlist, nodesets), minutes(name))
+    spicerun.simulate(folder, f"dac_{bench}", deck(bench, header, netlist, nodesets, replaced), minutes(name))
     path = folder / "levels.dat"
     if bench == "sine":
         return levels.sine_figures(levels.run_parts(path), vdd, dvdd)
     if name == "step":
+        return levels.settle_file(path)
+    if name == "step-record":
         return levels.step_file(path, dvdd)
     time, columns = levels.load(path)
     return levels.function_figures(time, levels.differential(columns))
@@ -139,7 +128,7 @@ def run(name):
 
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in MINUTES:
-        raise SystemExit("usage: transient.py function|step|sine|sine-single")
+        raise SystemExit("usage: transient.py function|step|step-record|sine|sine-single")
     try:
         figures = run(arguments[0])
     except (spicerun.BenchError, measure.MeasureError, ValueError, KeyError) as error:

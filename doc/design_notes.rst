@@ -1027,3 +1027,132 @@ an otherwise idle 8-core machine, took 32.7 minutes and 210.1 CPU-minutes (user 
 and printed the same figures as the run of commit 1554229, every row met and every fault caught.
 The two runs differ by 14 CPU-minutes on the same benches, as much as the cuts of this section,
 which is why iterations and not CPU judge a change.
+
+3. Benches
+==========
+
+This section describes how each command bench runs its decks and reads its results. The rows
+that the benches feed are in signoff/qsdac.toml, and the figures of their runs are in section 2.
+
+3.1 Operating points of the whole circuit
+-----------------------------------------
+
+Every whole-circuit command bench runs its decks in a folder of its own with one ngspice thread,
+and appends the process's CPU time to each log after ``rusage all``. An operating-point deck holds
+CLK low, so every driver's master latch holds its state and the output latch passes it. Each
+master latch node is tied through 1 kohm to the Q source of its own level, which sets the state
+without ``.nodeset``, since ngspice drops nodesets when it falls back to gmin stepping. At the
+solution those resistors carry no current.
+
+A deck solves one code or a continuation. Node CODE carries the code in volts, and the Q sources
+of static_drive.inc follow it. In a continuation VINDEX is swept by ``.dc`` over 0, 1, 2 and on,
+and tables of the index set CODE, TRIMCODE and HOLD, so each point starts from the solution of
+the one before. Every new analysis in an ngspice session starts from zero and the nodesets again,
+and within a ``.dc`` sweep only its first point does, so itl2 is raised to the 100 iterations of
+itl1. A sweep reaches every later code through a held point, at which the drivers are moved to
+the new code while the other nodes are kept at their nodeset values, and then solves that code
+free. Every switch gate is checked against its code at every point, held or free, before a level
+is used.
+
+gmin is set to 1e-15. ngspice ends gmin stepping with gmin on every node, and 1e-12 S at the
+gates of 1,160 unit sources draws 0.7 nA through the VBN filter resistor at 85 C, which moved VBN
+by 69 uV and the full scale by 0.05 % whenever one point fell back to gmin stepping. rshunt puts
+1e-14 S from every node to ground. Without it the free point after a held one at code 352 (tt,
+extracted array) ended in a singular matrix at internal nodes of switches that are off, and the
+sweep had to start again through a transient operating point. With 1e-15 S the same happened at
+code 768. The internal gates of the unit sources then draw 5 pA through the VBN filter, a gain of
+6 ppm, which the endpoint line takes out.
+
+dac_static solves the held-out codes first and the codes of the linearity second, each sweep from
+the seed's nodesets, so that a state jump carried along one sweep shows as a superposition error.
+trim solves code 1023 at 27 C and 1.2 V from scratch, in a deck written from the corner's header
+with only its temperature and supplies replaced, then the untrimmed and trimmed points at the
+corner in one sweep from the nodesets of that first solution. pairs solves codes 0 and 1023 on
+each pair.
+
+3.2 Transient benches
+---------------------
+
+dac_function, dac_step and dac_sine run benches/dac_<name>.sp with the corner's header and cells.
+The first operating point starts from nodesets that a solve of the same circuit at code 512
+gives, because ngspice otherwise falls back to gmin stepping, which takes minutes on the whole
+circuit. The code sequences and read times are in benches/stimulus.py, from which
+tools/netlists.py writes the PWL includes. Each level is read from the load currents through the
+0 V sense sources, 0.5 ns before the next output edge.
+
+dac_step plays the first five codes of the step record (511, 512, 513, 511, 512), which put the
+511-to-512 carry on each pair, and prints the settling time of the worse one. ``make
+step-record`` plays the whole seven-code record at tt, ss_cold and ff_cold, which adds a plain
+step on each pair and a same-code handoff, and prints the delay, carry excess and handoff areas
+of section 2.10 beside the settling time.
+
+dac_sine plays the 64-sample tone as the segments of stimulus.SINE_SEGMENTS side by side, each in
+a folder of its own and led in by the sample before it, and joins their period means.
+QSDAC_SEGMENT_WORKERS limits how many run at once on a shared machine, and ``make sine-single``
+plays the whole record in one run as the reference for the segments. ``python3 benches/levels.py
+compare RUN RUN`` compares two records of the tone period by period.
+
+3.3 Model and agreement benches
+-------------------------------
+
+The model bench runs the cell bench and the driver bench in its run folder, with the corner's
+header and the sample's seed, reads the two parameter files they write (static.json and
+dynamics.json), and evaluates the model. No whole-circuit run is read. Each parameter file
+carries the corner and seed of the bench that wrote it, which must equal the run's own, and
+model.txt names the files with them beside the table of spurs by mechanism.
+
+The agreement bench holds the model's INL against the whole circuit's at 64 codes that no
+parameter came from. The whole circuit's levels come from one static continuation through code 0,
+the 64 codes and code 1023, so both INLs are read against the endpoint line of their own end
+codes. The 64 codes are drawn once with a fixed seed from the codes that dac_static does not
+solve. draw_check_lsb compares the full-scale current of output P of both at code 1023, which
+shows that the cell bench's units took the same mismatch draws as the whole circuit: other draws
+would move it by about 0.6 LSB, matched ones by the cells' own devices only.
+
+3.4 Supply run
+--------------
+
+``make supply`` plays the dac_sine tone at one mismatch sample twice, with ideal supplies and with
+AVDD, DVDD and VSS each behind a series inductance and resistance, and prints the droop at the
+macro's pins and the spectrum of the difference between the two records. signoff runs samples
+only two or more at a time, so the bench runs without samples and sets the kit's mismatch
+sections and the sample's seed in the header itself, as signoff's header of that sample does.
+
+3.5 Cost of a run
+-----------------
+
+``make cost RUN=<run folder>`` reads every ngspice log beside its deck under spec/BENCH/CORNER,
+segment folders included, and sums the lines of ``rusage all`` and the process CPU time for each
+bench and corner. The analysis time of ``rusage`` is elapsed time in the kit's ngspice, so it
+grows with the load of the machine. Decks that signoff runs itself (handoff, bias) have no CPU
+line and are shown with "-".
+
+3.6 Tools
+---------
+
+The table lists the scripts under tools/ and what each writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Script
+     - Target
+     - Output
+   * - netlists.py
+     - ``make netlists``
+     - spice/cs_array.spice, spice/qsdac.spice, benches/static_drive*.inc, benches/latch_ic.inc and
+       benches/stimulus_*.inc, which are generated and must not be edited
+   * - tables.py
+     - ``make tables``
+     - gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at VDS = vdd / 2 for several lengths, an FO4
+       inverter delay at each corner, and the unit source and cascode at their own bias
+   * - floorplan.py
+     - ``make gradients``
+     - the net of every unit in the 32 x 32 core, a check that the committed switching order is
+       the one the search gives, and the INL and DNL of the gradient profiles
+   * - plots.py
+     - ``make plots``
+     - the datasheet's curves from the runs of the last ``signoff run``
+   * - cost.py
+     - ``make cost``
+     - the Newton iterations, time points and CPU of every ngspice run of a run folder

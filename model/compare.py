@@ -41,6 +41,7 @@ CORNERS = ["tt", "ss_cold", "ff_cold"]
 SAMPLES = range(1, 9)
 RESET_CODE = 512
 OUTPUT = "model_compare.txt"
+STEP_BENCH = "dac_step_record"
 
 # ---------------------------------------------------------------- tolerances
 # The areas are held to 0.02 LSB ns, the resolution of the driver bench: its charges moved by up
@@ -145,8 +146,8 @@ def model_error_spur(static, dynamic, codes):
 
 
 # ---------------------------------------------------------------- rows
-def step_rows(run, nominal, corner):
-    folder = run / "spec" / "dac_step" / corner
+def step_rows(steps, nominal, corner):
+    folder = steps / "spec" / STEP_BENCH / corner
     transistors = levels.step_file(folder / "levels.dat", header_value(folder, "dvdd"))
     model = model_steps(*model_params(nominal_folder(nominal, corner)))
     rows = []
@@ -182,11 +183,11 @@ def static_rows(run, samples=SAMPLES):
     return rows
 
 
-def compare(run, nominal, corners=CORNERS, samples=SAMPLES):
-    run, nominal = Path(run), Path(nominal)
+def compare(run, nominal, steps, corners=CORNERS, samples=SAMPLES):
+    run, nominal, steps = Path(run), Path(nominal), Path(steps)
     rows = []
     for corner in corners:
-        rows += step_rows(run, nominal, corner)
+        rows += step_rows(steps, nominal, corner)
     rows.append(sine_row(run, nominal))
     return rows + static_rows(run, samples)
 
@@ -203,9 +204,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="The model against the transistor records of one run.")
     parser.add_argument("run", help="run folder of signoff, such as build/signoff/qsdac")
     parser.add_argument("--nominal", required=True, help="folder of the nominal model runs, one a corner")
+    parser.add_argument("--steps", required=True, help="output folder of make step-record")
     args = parser.parse_args(argv)
     try:
-        rows = compare(args.run, args.nominal)
+        rows = compare(args.run, args.nominal, args.steps)
     except (measure.MeasureError, params.ModelError, oplevels.BenchError) as error:
         print(f"error: compare: {error}", file=sys.stderr)
         return 1

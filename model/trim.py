@@ -2,13 +2,6 @@
 # ---------------------------------------------------------------------------
 # trim.py  full-scale trim code from one measurement
 # ---------------------------------------------------------------------------
-"""Full-scale trim of qsdac.
-
-The master current is 1.25 IREF (117 + TRIM) / 133, so the full scale is a
-ratio of the code-16 value. The full scale is measured once at code 16, 27 C
-and 1.2 V, and the code found here is then held over supply and temperature.
-"""
-
 import argparse
 import math
 import sys

@@ -153,7 +153,7 @@ def test_a_row_is_met_within_its_tolerance_in_both_directions(model, transistors
 
 
 def test_the_command_fails_on_a_missing_run(tmp_path, capsys):
-    assert compare.main([str(tmp_path), "--nominal", str(tmp_path)]) == 1
+    assert compare.main([str(tmp_path), "--nominal", str(tmp_path), "--steps", str(tmp_path)]) == 1
     assert "error: compare" in capsys.readouterr().err
 
 

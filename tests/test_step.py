@@ -64,6 +64,13 @@ def test_sequence_places_each_step():
     assert any(kind == "handoff" for kind, _ in found)
 
 
+def test_the_settling_sequence_is_the_start_of_the_record():
+    assert stimulus.SETTLE == stimulus.STEP[:len(stimulus.SETTLE)]
+    settle, record = levels.step_samples(stimulus.SETTLE), levels.step_samples(stimulus.STEP)
+    assert settle["carry", "A"] == record["carry", "A"] and settle["carry", "B"] == record["carry", "B"]
+    assert ("plain", "B") not in settle
+
+
 # ---------------------------------------------------------------- known answers
 @pytest.mark.parametrize("delay_ns", [0.2, 0.5])
 def test_an_ideal_step_gives_its_delay_and_no_excess(delay_ns):
@@ -167,6 +174,23 @@ def test_a_written_record_gives_the_same_figures(tmp_path):
     read = levels.step_file(tmp_path / "levels.dat", DVDD)
     assert read["delay_a_ps"] == pytest.approx(350, abs=0.5)
     assert read == pytest.approx(levels.step_figures(time, signal, clock=clock, dvdd=DVDD))
+
+
+def test_the_settling_record_gives_the_settling_figures(tmp_path):
+    time = grid()[::4]
+    signal, clock = output(time, 0.3), clock_record(time)
+    write_record(tmp_path / "levels.dat", time, signal, clock)
+    settle = levels.settle_file(tmp_path / "levels.dat")
+    full = levels.step_figures(time, signal, clock=clock, dvdd=DVDD)
+    assert set(settle) == {"settle_ns", "settle_a_ns", "settle_b_ns"}
+    assert settle == pytest.approx({name: full[name] for name in settle})
+
+
+def test_the_settling_sequence_has_no_areas(tmp_path):
+    time = grid()[::4]
+    write_record(tmp_path / "levels.dat", time, output(time, 0.3), clock_record(time))
+    with pytest.raises(measure.MeasureError, match="plain"):
+        levels.step_file(tmp_path / "levels.dat", DVDD, stimulus.SETTLE)
 
 
 def test_a_missing_record_is_refused(tmp_path):

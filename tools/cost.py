@@ -2,16 +2,6 @@
 # ---------------------------------------------------------------------------
 # cost.py  Newton iterations and CPU of a signoff run
 # ---------------------------------------------------------------------------
-"""
-    python3 tools/cost.py build/signoff/qsdac
-
-Every NAME.log beside a NAME.sp under spec/BENCH/CORNER/ is an ngspice log, segment folders
-included, and must hold the lines of rusage all. The analysis time of rusage is elapsed time in
-the kit's ngspice, so it grows with the load of the machine. The CPU column is the process time
-that benches/spicerun.py appends to each log. Decks that signoff runs itself (handoff, bias) have
-no such line, and their CPU is shown as "-".
-"""
-
 import sys
 from dataclasses import dataclass
 from pathlib import Path

@@ -2,12 +2,6 @@
 # ---------------------------------------------------------------------------
 # floorplan.py  unit positions of the MSB current-source array
 # ---------------------------------------------------------------------------
-"""Net of every unit in the 32 x 32 core, shared by the netlist generator and the layout script.
-
-Run as a script (make gradients), it checks the placement, checks that the committed switching
-order is what the search gives, and prints the INL and DNL of the gradient profiles.
-"""
-
 import sys
 import time
 

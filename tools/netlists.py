@@ -2,13 +2,6 @@
 # ---------------------------------------------------------------------------
 # netlists.py  writes the cs_array and qsdac netlists
 # ---------------------------------------------------------------------------
-"""Writes the generated netlists and bench includes.
-
-spice/cs_array.spice, spice/qsdac.spice, benches/static_drive*.inc, benches/latch_ic.inc and
-benches/stimulus_*.inc are generated: edit this script or benches/stimulus.py, then run
-`make netlists`.
-"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -182,7 +175,7 @@ def gate_names():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Writes the generated netlists and bench includes.")
     parser.add_argument("--check", action="store_true", help="fail if a committed netlist differs")
     arguments = parser.parse_args()
     sys.path.insert(0, str(ROOT / "benches"))

@@ -2,12 +2,6 @@
 # ---------------------------------------------------------------------------
 # plots.py  datasheet curves from a sign-off run
 # ---------------------------------------------------------------------------
-"""Draws the datasheet's curves from the runs that the last `signoff run` left in
-build/signoff/qsdac (make plots): the step and the 64-sample tone of the transistors at tt, the
-model's INL and DNL with the transistor points of the agreement bench, the model's spectra of the
-worst corner and sample near fs/10 and near Nyquist, and its SFDR against frequency.
-"""
-
 import argparse
 import sys
 from pathlib import Path

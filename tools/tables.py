@@ -2,13 +2,6 @@
 # ---------------------------------------------------------------------------
 # tables.py  gm/ID and delay tables of the kit devices
 # ---------------------------------------------------------------------------
-"""Sweeps sg13_lv_nmos and sg13_lv_pmos at the locked corners and writes build/tables/.
-
-gm/ID tables: drain current, gm/ID and VGS against VGS at VDS = vdd / 2 for several lengths.
-Delay table: an inverter driving four copies of itself (FO4) at each corner.
-The unit current source and cascode that the array uses are reported at their own bias.
-"""
-
 import math
 import os
 import subprocess
