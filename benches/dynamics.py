@@ -12,9 +12,11 @@ small_signal  The bias and trim DAC at trim code 16 with four unary cells, VBN a
               as in the handoff bench by the rest of the array. Cells A and B sit at full scale
               on outputs held at AVDD - 0.1 V, for .noise of the sum and of the difference of
               their currents. A cell steered onto its P output, a cell steered away from it and
-              a bare output bus wire each sit behind 25 ohm to AVDD - 0.05 V and take an AC
-              current, for the output capacitance. Its operating point sets the VBN and VCAS
-              sources of the other two runs.
+              a bare output bus wire each sit behind 1 ohm to one level and take an AC current,
+              for the output capacitance. The noise runs are made at AVDD - 0.05 V, and the
+              level is then stepped by alter from AVDD - 0.15 V to AVDD + 0.025 V with one AC
+              analysis at each. Its operating point sets the VBN and VCAS sources of the other
+              two runs.
 array         The clock buffer and every cell with its two drivers, in the order of the macro's
               top level, with each cell's units as one device of m = units. Outputs are held at
               AVDD - 0.05 V. Pair A starts with both gates high; the first falling edge raises
@@ -68,8 +70,9 @@ charge_*_c   Charge into the output the cell ends on less the charge into the ot
              AVDD - 0.1 V), with the other output at the other level, as at the two ends of the
              code range. charge_other_*_c holds the charge into the other output alone.
 c_out_f      The fixed part is the bare output bus wire. per_unit_on and per_unit_off are what
-             one unit adds to an output when steered onto it or away from it, at AVDD - 0.05 V
-             and as the mean of 10 to 50 MHz. The fixture's 1 pF pad is not included.
+             one unit adds to an output when steered onto it or away from it, as the mean of 10
+             to 50 MHz, at AVDD - 0.05 V. by_voltage holds the same three at every output level
+             of voltage_v, which is what the model reads. The fixture's 1 pF pad is not included.
 noise_a2_hz  An estimate from .noise: the mean one-sided PSD of the differential output current
              at full scale from 1 to 50 MHz (noise_spectrum has the points). The difference of
              cells A and B holds twice one cell's own noise (units, cascode, switch), which
@@ -106,7 +109,6 @@ FIRST_RISE = 1e-9
 LEAD = 1e-9
 WINDOW = 5e-9
 SETTLED = 1.5e-9
-LOAD_OHM = 25
 FULL_SCALE_DROP = 0.1
 LEVEL_DROPS = [0.0, FULL_SCALE_DROP]
 GATE_RAIL_FRACTION = 0.1
@@ -243,12 +245,20 @@ def deck(title, header, netlist, body, control):
 
 
 # ---------------------------------------------------------------- small signal
+# Output levels of the capacitance table below AVDD, in the order of rising voltage. They span
+# the swing of a 4 mA full scale with 50 mV to spare below it and 25 mV above AVDD, because the
+# model refuses an output voltage outside the table.
+CAPACITANCE_DROPS = [0.15, 0.125, 0.1, 0.075, 0.05, 0.025, 0.0, -0.025]
+MIDDLE_DROP = FULL_SCALE_DROP / 2
+FEED_OHM = 1
+
+
 def small_signal_deck(header, netlist, iref):
     body = supplies(iref=iref) + [
         f"XVBN_LOAD VBN 0 cparasitic c={VBN_LOAD_PF}p",
         f"XVCAS_LOAD VCAS 0 cparasitic c={VCAS_LOAD_PF}p",
         f"VFULL AVDD FULL {FULL_SCALE_DROP:g}",
-        f"VMIDDLE AVDD MIDDLE {FULL_SCALE_DROP / 2:g}",
+        f"VLEVEL AVDD LEVEL {MIDDLE_DROP:g}",
     ]
     cells = (("A", "DVDD 0 0 0", "OUT_A"), ("B", "DVDD 0 0 0", "OUT_B"),
              ("ON", "DVDD 0 0 0", "CAP_ON"), ("OFF", "0 DVDD 0 0", "CAP_OFF"))
@@ -258,17 +268,16 @@ def small_signal_deck(header, netlist, iref):
     body += ["VSENSE_A FULL OUT_A 0", "VSENSE_B FULL OUT_B 0", "HNOISE_A NOISE_A 0 VSENSE_A 1",
              "HNOISE_SUM NOISE_SUM NOISE_A VSENSE_B 1", "HNOISE_DIFFERENCE NOISE_DIFFERENCE NOISE_A VSENSE_B -1",
              f"XWBARE CAP_BARE 0 cparasitic c={netlists.OUTPUT_BUS_FF}f"]
+
+    # The feed is 1 ohm, so the 125 uA of the ON cell moves its node only 0.13 mV off the level.
     for name in ("ON", "OFF", "BARE"):
-        body += [f"RLOAD_{name} MIDDLE CAP_{name} {LOAD_OHM}", f"IAC_{name} 0 CAP_{name} dc 0 ac 1"]
+        body += [f"RFEED_{name} LEVEL CAP_{name} {FEED_OHM}", f"IAC_{name} 0 CAP_{name} dc 0 ac 1"]
 
     start, stop = CAPACITANCE_BAND
     low, high = NOISE_BAND
     control = [
         "op",
-        "wrdata bias.dat v(vbn) v(vcas)",
-        f"ac lin 5 {start:g} {stop:g}",
-        *[f"let c_{name} = imag(1/v(cap_{name}))/(2*pi*real(frequency))" for name in ("on", "off", "bare")],
-        "wrdata capacitance.dat c_on c_off c_bare",
+        "wrdata bias.dat v(vbn) v(vcas) v(avdd)",
         f"noise v(noise_sum) iac_bare lin {NOISE_POINTS} {low:g} {high:g}",
         "setplot noise1",
         "wrdata noise_sum.dat onoise_spectrum",
@@ -276,6 +285,13 @@ def small_signal_deck(header, netlist, iref):
         "setplot noise3",
         "wrdata noise_difference.dat onoise_spectrum",
     ]
+    for index, drop in enumerate(CAPACITANCE_DROPS):
+        control += [
+            f"alter vlevel dc = {drop:g}",
+            f"ac lin 5 {start:g} {stop:g}",
+            *[f"let c_{name} = imag(1/v(cap_{name}))/(2*pi*real(frequency))" for name in ("on", "off", "bare")],
+            f"wrdata capacitance_{index}.dat c_on c_off c_bare",
+        ]
     return deck("qsdac cell noise and output capacitance", header, netlist, body, control)
 
 
@@ -300,15 +316,23 @@ def full_scale_noise(total, difference, units):
 
 def small_signal_figures(folder):
     bias = single_row(folder / "bias.dat", ["v(vbn)", "v(vcas)"])
-    capacitance = read_record(folder / "capacitance.dat", ["c_on", "c_off", "c_bare"])
-    values = {}
-    for name in ("on", "off", "bare"):
-        column = capacitance[f"c_{name}"]
-        if np.any(column <= 0) or np.ptp(column) > 0.1 * np.mean(column):
-            raise MeasureError(f"capacitance of the {name} output is not flat over "
-                               f"{CAPACITANCE_BAND[0]:g} to {CAPACITANCE_BAND[1]:g} Hz: {column}")
-        values[name] = float(np.mean(column))
-    c_out = {"fixed": values["bare"], "per_unit_on": values["on"] / 32, "per_unit_off": values["off"] / 32}
+    avdd = single_row(folder / "bias.dat", ["v(avdd)"])["v(avdd)"]
+    table = {name: [] for name in ("on", "off", "bare")}
+    for index, drop in enumerate(CAPACITANCE_DROPS):
+        path = folder / f"capacitance_{index}.dat"
+        capacitance = read_record(path, ["c_on", "c_off", "c_bare"])
+        for name, values in table.items():
+            column = capacitance[f"c_{name}"]
+            if np.any(column <= 0) or np.ptp(column) > 0.1 * np.mean(column):
+                raise MeasureError(f"{path}: capacitance of the {name} output at {avdd - drop:.3f} V is not "
+                                   f"flat over {CAPACITANCE_BAND[0]:g} to {CAPACITANCE_BAND[1]:g} Hz: {column}")
+            values.append(float(np.mean(column)))
+    middle = CAPACITANCE_DROPS.index(MIDDLE_DROP)
+    by_voltage = {"voltage_v": [round(avdd - drop, 9) for drop in CAPACITANCE_DROPS], "fixed": table["bare"],
+                  "per_unit_on": [value / 32 for value in table["on"]],
+                  "per_unit_off": [value / 32 for value in table["off"]]}
+    c_out = {name: by_voltage[name][middle] for name in ("fixed", "per_unit_on", "per_unit_off")}
+    c_out["by_voltage"] = by_voltage
 
     spectra = {}
     for name in ("sum", "difference"):

@@ -138,13 +138,13 @@ def period_charges(static, dynamic, codes, seed=NOISE_SEED):
     charge = np.sum(side * np.where(same, at_level(dynamic.charge_same_c),
                                     at_level(dynamic.charge_opposite_c)), axis=1)
 
-    # output capacitance
+    # Output capacitance: Q = integral of C(V) dV from the previous voltage of each output to the
+    # present one, C(V) taken with the present code's units on and off.
     units_p = on @ UNITS
     units_n = TOTAL_UNITS - units_p
-    c_p = dynamic.c_out_fixed + dynamic.c_out_per_unit_on * units_p + dynamic.c_out_per_unit_off * units_n
-    c_n = dynamic.c_out_fixed + dynamic.c_out_per_unit_on * units_n + dynamic.c_out_per_unit_off * units_p
-    capacitance = -static.r_load * (c_p * (current_p - np.roll(current_p, 1))
-                                    - c_n * (current_n - np.roll(current_n, 1)))
+    charge_p = dynamic.c_out.charge(units_p, units_n, np.roll(voltage_p, 1), voltage_p)
+    charge_n = dynamic.c_out.charge(units_n, units_p, np.roll(voltage_n, 1), voltage_n)
+    capacitance = charge_p - charge_n
 
     # Noise: a white current of one-sided density S carries a charge of variance S T / 2 over
     # one period T, since its two-sided density S / 2 integrates over T.
@@ -210,8 +210,6 @@ def mechanisms(static, dynamic):
     for key in ("charge_same_c", "charge_opposite_c"):
         charges[key] = _pair_mean(getattr(dynamic, key))
         image[key] = getattr(dynamic, key) - charges[key]
-    capacitance = {key: getattr(dynamic, key)
-                   for key in ("c_out_fixed", "c_out_per_unit_on", "c_out_per_unit_off")}
 
     return {
         "ideal":       (ideal, quiet),
@@ -220,7 +218,7 @@ def mechanisms(static, dynamic):
         "impedance":   (dataclasses.replace(ideal, conductance=static.conductance), quiet),
         "skew":        (ideal, dataclasses.replace(quiet, skew_s=_pair_mean(dynamic.skew_s))),
         "charge":      (ideal, dataclasses.replace(quiet, **charges)),
-        "capacitance": (ideal, dataclasses.replace(quiet, **capacitance)),
+        "capacitance": (ideal, dataclasses.replace(quiet, c_out=dynamic.c_out)),
         "image":       (dataclasses.replace(ideal, current_a=matched + difference,
                                             current_b=matched - difference),
                         dataclasses.replace(quiet, **image)),

@@ -107,14 +107,67 @@ class StaticParams:
 
 
 @dataclasses.dataclass(frozen=True)
+class OutputCapacitance:
+    """C(V) of one output, fixed + per_unit_on * units on + per_unit_off * units off, each part
+    linear between the voltages of its table. A table of one voltage is the same at every voltage."""
+    voltage_v: np.ndarray
+    fixed: np.ndarray
+    per_unit_on: np.ndarray
+    per_unit_off: np.ndarray
+
+    PARTS = ("fixed", "per_unit_on", "per_unit_off")
+
+    @classmethod
+    def constant(cls, fixed, per_unit_on, per_unit_off):
+        return cls(np.array([0.0]), np.array([fixed]), np.array([per_unit_on]), np.array([per_unit_off]))
+
+    @classmethod
+    def from_dict(cls, data, source):
+        data = _mapping(data, source)
+        if "voltage_v" not in data:
+            raise ModelError(f"{source}: key 'voltage_v' missing")
+        listed = data["voltage_v"]
+        if not isinstance(listed, (list, tuple)) or len(listed) < 2:
+            raise ModelError(f"{source}: key 'voltage_v': a table needs a list of at least two voltages")
+        voltage = _array(data, "voltage_v", (len(listed),), "finite", source)
+        if not np.all(np.diff(voltage) > 0):
+            raise ModelError(f"{source}: key 'voltage_v': {voltage.tolist()} does not increase")
+        parts = {name: _array(data, name, voltage.shape, "positive", source) for name in cls.PARTS}
+        return cls(voltage, **parts)
+
+    def to_dict(self):
+        return {"voltage_v": self.voltage_v.tolist(), **{name: getattr(self, name).tolist() for name in self.PARTS}}
+
+    def _integral(self, part, voltage):
+        """The integral of one part from the first voltage of the table, piecewise quadratic."""
+        values = getattr(self, part)
+        if self.voltage_v.size == 1:
+            return values[0] * (voltage - self.voltage_v[0])
+        low, high = self.voltage_v[0], self.voltage_v[-1]
+        if np.any(voltage < low) or np.any(voltage > high):
+            raise ModelError(f"output voltage {np.min(voltage):.4f} to {np.max(voltage):.4f} V lies outside "
+                             f"the capacitance table, {low:.4f} to {high:.4f} V")
+        widths = np.diff(self.voltage_v)
+        knots = np.concatenate([[0.0], np.cumsum(widths * (values[1:] + values[:-1]) / 2)])
+        index = np.clip(np.searchsorted(self.voltage_v, voltage, side="right") - 1, 0, widths.size - 1)
+        step = voltage - self.voltage_v[index]
+        slope = (values[index + 1] - values[index]) / widths[index]
+        return knots[index] + values[index] * step + slope * step ** 2 / 2
+
+    def charge(self, units_on, units_off, start_v, end_v):
+        """Charge into the output's capacitance as it moves from start_v to end_v, the integral of
+        C(V) dV with units_on and units_off held."""
+        part = {name: self._integral(name, end_v) - self._integral(name, start_v) for name in self.PARTS}
+        return part["fixed"] + units_on * part["per_unit_on"] + units_off * part["per_unit_off"]
+
+
+@dataclasses.dataclass(frozen=True)
 class DynamicParams:
     skew_s: np.ndarray
     charge_same_c: np.ndarray
     charge_opposite_c: np.ndarray
     level_v: np.ndarray
-    c_out_fixed: float
-    c_out_per_unit_on: float
-    c_out_per_unit_off: float
+    c_out: OutputCapacitance
     noise_a2_hz: float
     delay_s: float = 0.0
 
@@ -129,14 +182,14 @@ class DynamicParams:
         if "c_out_f" not in data:
             raise ModelError(f"{source}: key 'c_out_f' missing")
         c_out = _mapping(data["c_out_f"], f"{source}: key 'c_out_f'")
+        if "by_voltage" not in c_out:
+            raise ModelError(f"{source}: c_out_f: key 'by_voltage' missing")
         return cls(
             skew_s=_array(data, "skew_s", (COUNT, 4), "finite", source),
             charge_same_c=_array(data, "charge_same_c", (COUNT, 4, 2), "finite", source),
             charge_opposite_c=_array(data, "charge_opposite_c", (COUNT, 4, 2), "finite", source),
             level_v=level_v,
-            c_out_fixed=_array(c_out, "fixed", (), "non-negative", f"{source}: c_out_f"),
-            c_out_per_unit_on=_array(c_out, "per_unit_on", (), "non-negative", f"{source}: c_out_f"),
-            c_out_per_unit_off=_array(c_out, "per_unit_off", (), "non-negative", f"{source}: c_out_f"),
+            c_out=OutputCapacitance.from_dict(c_out["by_voltage"], f"{source}: c_out_f: by_voltage"),
             noise_a2_hz=_array(data, "noise_a2_hz", (), "non-negative", source),
             delay_s=_array(data, "delay_s", (), "non-negative", source),
         )
@@ -145,7 +198,7 @@ class DynamicParams:
     def quiet(cls):
         """No skew, charge, output capacitance, noise or delay."""
         return cls(np.zeros((COUNT, 4)), np.zeros((COUNT, 4, 2)), np.zeros((COUNT, 4, 2)),
-                   np.array([1.0, 0.0]), 0.0, 0.0, 0.0, 0.0)
+                   np.array([1.0, 0.0]), OutputCapacitance.constant(0.0, 0.0, 0.0), 0.0)
 
     def to_dict(self):
         return {
@@ -153,8 +206,7 @@ class DynamicParams:
             "charge_same_c": self.charge_same_c.tolist(),
             "charge_opposite_c": self.charge_opposite_c.tolist(),
             "level_v": self.level_v.tolist(),
-            "c_out_f": {"fixed": self.c_out_fixed, "per_unit_on": self.c_out_per_unit_on,
-                        "per_unit_off": self.c_out_per_unit_off},
+            "c_out_f": {"by_voltage": self.c_out.to_dict()},
             "noise_a2_hz": self.noise_a2_hz,
             "delay_s": self.delay_s,
         }

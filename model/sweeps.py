@@ -40,6 +40,7 @@ BINARY_SKEW          = -5e-12
 LEVEL_V              = [1.2, 1.1]
 UNIT_CHARGE_SAME     = [0.04e-15, 0.045e-15]
 UNIT_CHARGE_OPPOSITE = [0.08e-15, 0.09e-15]
+C_OUT_V              = [AVDD - 0.15, AVDD + 0.025]
 C_OUT_FIXED          = 1.1e-12
 C_OUT_PER_UNIT_ON    = 0.5e-15
 C_OUT_PER_UNIT_OFF   = 0.3e-15
@@ -58,9 +59,10 @@ def nominal():
     skew = np.zeros((params.COUNT, 4))
     skew[floorplan.UNARY:] = BINARY_SKEW
     per_unit = UNITS[:, None, None] * np.ones((params.COUNT, 4, 2))
+    flat = [np.full(len(C_OUT_V), value) for value in (C_OUT_FIXED, C_OUT_PER_UNIT_ON, C_OUT_PER_UNIT_OFF)]
+    c_out = params.OutputCapacitance(np.array(C_OUT_V), *flat)
     dynamic = DynamicParams(skew, per_unit * UNIT_CHARGE_SAME, per_unit * UNIT_CHARGE_OPPOSITE,
-                            np.array(LEVEL_V), C_OUT_FIXED, C_OUT_PER_UNIT_ON, C_OUT_PER_UNIT_OFF,
-                            NOISE_A2_HZ)
+                            np.array(LEVEL_V), c_out, NOISE_A2_HZ)
     return static, dynamic
 
 

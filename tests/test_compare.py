@@ -48,7 +48,7 @@ def test_a_matched_model_gives_its_delay_and_no_excess():
 def test_output_capacitance_adds_its_pole_to_the_delay():
     """512 units on one output and 511 on the other: each output carries about C_fixed plus 511.5
     units, on or off, behind 25 ohm."""
-    dynamic = quiet(c_out_fixed=0.2e-12, c_out_per_unit_on=1e-15, c_out_per_unit_off=1e-15)
+    dynamic = quiet(c_out=params.OutputCapacitance.constant(0.2e-12, 1e-15, 1e-15))
     result = compare.model_steps(matched(), dynamic)
     pole_ps = 25 * (0.2e-12 + 1023e-15) * 1e12
     assert result["delay_a_ps"] == pytest.approx(DELAY * 1e12 + PAD_DELAY_PS + pole_ps, abs=0.01)
@@ -158,7 +158,8 @@ def test_the_command_fails_on_a_missing_run(tmp_path, capsys):
 
 
 def test_the_gradient_is_left_out(tmp_path):
-    static, dynamic = matched(gradient=np.full(COUNT, 0.01)), quiet()
+    flat = params.OutputCapacitance(np.array([1.0, 1.3]), np.full(2, 0.15e-12), np.full(2, 1e-15), np.full(2, 1e-15))
+    static, dynamic = matched(gradient=np.full(COUNT, 0.01)), quiet(c_out=flat)
     params.write(tmp_path, static, dynamic)
     read_static, read_dynamic = compare.model_params(tmp_path)
     assert not np.any(read_static.gradient)

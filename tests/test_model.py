@@ -316,7 +316,7 @@ def put_at(key, index, value):
     ("dynamics.json", drop("skew_s"),                          "skew_s"),
     ("dynamics.json", put("charge_same_c", [[0.0] * 4] * 36),  "charge_same_c"),
     ("dynamics.json", put("level_v", [1.1, 1.2]),              "level_v"),
-    ("dynamics.json", put("c_out_f", {"fixed": 1e-12}),        "per_unit_on"),
+    ("dynamics.json", put("c_out_f", {"fixed": 1e-12}),        "by_voltage"),
     ("dynamics.json", put("noise_a2_hz", math.inf),            "noise_a2_hz"),
 ])
 def test_bad_parameter_refused(folder, name, change, key):
