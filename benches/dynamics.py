@@ -247,8 +247,9 @@ def deck(title, header, netlist, body, control):
 # ---------------------------------------------------------------- small signal
 # Output levels of the capacitance table below AVDD, in the order of rising voltage. They span
 # the swing of a 4 mA full scale with 50 mV to spare below it and 25 mV above AVDD, because the
-# model refuses an output voltage outside the table.
-CAPACITANCE_DROPS = [0.15, 0.125, 0.1, 0.075, 0.05, 0.025, 0.0, -0.025]
+# model refuses an output voltage outside the table. Each level costs an operating point of about
+# 25 iterations, and a table of eight levels 25 mV apart gave the model's tone within 0.01 dB of it.
+CAPACITANCE_DROPS = [0.15, 0.1, 0.05, -0.025]
 MIDDLE_DROP = FULL_SCALE_DROP / 2
 FEED_OHM = 1
 

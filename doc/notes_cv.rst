@@ -160,7 +160,7 @@ runs on the eight cores, so only the iterations compare.
      - 34.4
      - 32.1
 
-Over the 40 model runs of CI the table adds about 7,800 iterations and 7 CPU-seconds.
+Over the 40 model runs of CI the table adds about 7,800 iterations and 7 CPU-seconds. The bench was then cut to four of the levels, AVDD - 0.15, - 0.10, - 0.05 and + 0.025 V. Evaluated on the table of the run above, the four levels gave the model's tone error within 0.002 dB of the eight and its SFDR near fs/10 within 0.002 dB. The small_signal run at tt then took 196 iterations, 84 more than before the table, about 3,400 over the 40 model runs of CI.
 
 5. Not done
 ===========

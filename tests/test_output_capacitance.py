@@ -214,8 +214,8 @@ def test_the_small_signal_run_gives_the_table(tmp_path, avdd):
 
 @pytest.mark.parametrize("skip, change, message", [
     (3, None, "no such file"),
-    (None, (2, lambda on, off, bare: (on * np.linspace(1, 1.5, 5), off, bare)), "on output at 1.100 V is not flat"),
-    (None, (6, lambda on, off, bare: (on, -off, bare)), "off output at 1.200 V is not flat"),
+    (None, (1, lambda on, off, bare: (on * np.linspace(1, 1.5, 5), off, bare)), "on output at 1.100 V is not flat"),
+    (None, (3, lambda on, off, bare: (on, -off, bare)), "off output at 1.225 V is not flat"),
     (None, (0, lambda on, off, bare: (on, off, np.zeros(5))), "bare output at 1.050 V"),
 ])
 def test_a_missing_or_bad_capacitance_record_fails(tmp_path, skip, change, message):
