@@ -2,21 +2,6 @@
 # ---------------------------------------------------------------------------
 # cells.py  cell currents of the array with bias and cells
 # ---------------------------------------------------------------------------
-"""Static parameters of the model: every cell's current on each pair and its output conductance.
-
-The deck holds the macro's bias, trim DAC and array, expanded first and in the order of the top
-netlist, so that the units take the same mismatch draws as in the whole circuit. The cells follow
-without their drivers: their gates are held at the rails by sources, and each cell reaches the
-output through a 0 V source of its own, which reads its current. The cells' own devices (cascode
-and switches) therefore draw other values than in the whole circuit, where the drivers come
-between them. The output is held by a source at three levels across the 100 mV swing, and the
-slope gives each cell's conductance.
-
-A source between the bias's VBN and the array moves every unit gate by -1 mV, the same as a
-1 mV rise of the unit sources without body effect, which gives the units' gm/ID. The model
-turns the VSS grid's source voltages into each cell's current error with it.
-"""
-
 import json
 import os
 import sys
@@ -44,9 +29,23 @@ BenchError = spicerun.BenchError
 
 
 # ---------------------------------------------------------------- deck
+# Points of the one .dc continuation: (pair, output P level below AVDD, step of the unit gates).
+# Every point starts from the solution of the one before, and pair B comes last, since its
+# switches turn over at once.
+POINTS = [("A", SWING_V / 2, 0.0), ("A", SWING_V, 0.0), ("A", 0.0, 0.0), ("A", SWING_V / 2, -GATE_STEP_V),
+          ("B", SWING_V / 2, 0.0)]
+LEVEL_COLUMNS = ["v(outp)", "v(gap)", "v(gbp)", "v(vbn)", "v(vbn_bias)"]
+
+
+def point_levels(vdd, dvdd):
+    """Output P level, gate levels of AP and BP and unit gate step at each index of the sweep."""
+    return [(vdd - drop, dvdd * (pair == "A"), dvdd * (pair == "B"), step) for pair, drop, step in POINTS]
+
+
 def deck(header, netlist, vdd, dvdd, iref):
     names = [name for name, _ in netlists.CELLS]
     trim = [vdd * (TRIM_CODE >> bit & 1) for bit in range(5)]
+    levels = list(zip(*point_levels(vdd, dvdd)))
     lines = [
         "qsdac cell currents",
         header,
@@ -62,38 +61,33 @@ def deck(header, netlist, vdd, dvdd, iref):
         "XBIAS AVDD 0 IREF ITRIM PREF VBN_BIAS VCAS bias",
         "XTRIM AVDD 0 PREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ITRIM trim_dac",
         f"XARRAY VBN 0 {' '.join(names)} 0 cs_array",
-        "VGATE VBN VBN_BIAS 0",
+        ".nodeset v(vbn_bias)=0.45 v(vbn)=0.45 v(itrim)=0.45 v(vcas)=0.67 v(iref)=0.69 v(pref)=0.69",
+        "",
+        "* ---------------------------------------------------------------- sweep index",
+        "VINDEX INDEX 0 0",
+        *spicerun.index_table("OUTP", levels[0]),
+        *spicerun.index_table("GAP", levels[1]),
+        *spicerun.index_table("GBP", levels[2]),
+        "BGATE VBN VBN_BIAS V = pwl(v(INDEX), " + ", ".join(f"{index}, {step:g}" for index, step in enumerate(levels[3]))
+        + ")",
         "",
         "* ---------------------------------------------------------------- cells, gates held",
-        f"VGAP GAP 0 {dvdd}",
         "VGAN GAN 0 0",
-        "VGBP GBP 0 0",
         "VGBN GBN 0 0",
     ]
     for name, units in netlists.CELLS:
         lines += [f"XCELL_{name} {name} VCAS GAP GAN GBP GBN P_{name} N_{name} 0 dac_cell units={units}",
                   f"VSP_{name} OUTP P_{name} 0",
                   f"VSN_{name} OUTN N_{name} 0"]
-    sweep = f"dc VOUTP {vdd - SWING_V:.6f} {vdd:.6f} {SWING_V / 2:.6f}"
     currents = " ".join(f"i(vsp_{name})" for name in names)
     lines += [
-        f"VOUTP OUTP 0 {vdd - SWING_V / 2:.6f}",
         f"VOUTN OUTN 0 {vdd}",
         "",
         f".options reltol={spicerun.RELTOL * spicerun.reltol_scale():.0e} klu gmin=1e-15 rshunt=1e14",
         ".control",
         "set wr_singlescale",
-        sweep,
-        f"wrdata pair_a.dat {currents}",
-        "alter VGAP dc=0",
-        f"alter VGBP dc={dvdd}",
-        sweep,
-        f"wrdata pair_b.dat {currents}",
-        f"alter VGBP dc=0",
-        f"alter VGAP dc={dvdd}",
-        f"alter VGATE dc={-GATE_STEP_V}",
-        sweep,
-        f"wrdata gate_step.dat {currents}",
+        f"dc VINDEX 0 {len(POINTS) - 1} 1",
+        f"wrdata cells.dat {' '.join(LEVEL_COLUMNS)} {currents}",
         ".endc",
         ".end",
         "",
@@ -102,13 +96,19 @@ def deck(header, netlist, vdd, dvdd, iref):
 
 
 # ---------------------------------------------------------------- run
-def read_sweep(path):
+def read_points(path, vdd, dvdd):
+    """Cell currents [point, cell] of the sweep, once every row holds its index and levels."""
     names = [name for name, _ in netlists.CELLS]
-    table = measure.read_columns(path, names)
-    levels = table["x"]
-    if len(levels) != 3:
-        raise BenchError(f"{path.name}: {len(levels)} output levels, expected 3")
-    return levels, np.array([table[name] for name in names])
+    table = measure.read_columns(path, LEVEL_COLUMNS + names)
+    if not np.array_equal(table["x"], np.arange(len(POINTS))):
+        raise BenchError(f"{path.name}: indices {table['x'].tolist()}, expected 0 to {len(POINTS) - 1}")
+    for index, (outp, gap, gbp, step) in enumerate(point_levels(vdd, dvdd)):
+        found = (table["v(outp)"][index], table["v(gap)"][index], table["v(gbp)"][index],
+                 table["v(vbn)"][index] - table["v(vbn_bias)"][index])
+        if max(abs(value - wanted) for value, wanted in zip(found, (outp, gap, gbp, step))) > 1e-6:
+            raise BenchError(f"{path.name}: point {index} ran OUTP, GAP, GBP and gate step "
+                             f"{' '.join(f'{value:.6g}' for value in found)}, expected {outp:.6g} {gap:g} {gbp:g} {step:g}")
+    return np.array([table[name] for name in names]).T
 
 
 def vss_profile():
@@ -127,16 +127,16 @@ def run(folder, header, netlist, vdd, dvdd, iref=None):
     """Writes static.json in folder and returns its contents."""
     iref = iref or spicerun.reference_current()
     spicerun.simulate(folder, "cells", deck(header, netlist, vdd, dvdd, iref), MINUTES)
-    levels, pair_a = read_sweep(folder / "pair_a.dat")
-    _, pair_b = read_sweep(folder / "pair_b.dat")
-    _, stepped = read_sweep(folder / "gate_step.dat")
-    middle = 1
-    if not np.all(pair_a > 0) or not np.all(pair_b > 0):
+    currents = read_points(folder / "cells.dat", vdd, dvdd)
+    if not np.all(currents > 0):
         raise BenchError("a cell carries no current into its output")
+    middle, low, high, stepped, pair_b = currents
+    levels = np.array([vdd - SWING_V, vdd - SWING_V / 2, vdd])
+    pair_a = np.array([low, middle, high])
 
     # i(V) flows from OUTP into the cell, so a higher output voltage gives more current
-    conductance = np.polyfit(levels, pair_a.T, 1)[0]
-    gm_over_id = (pair_a[:, middle] - stepped[:, middle]) / pair_a[:, middle] / GATE_STEP_V
+    conductance = np.polyfit(levels, pair_a, 1)[0]
+    gm_over_id = (middle - stepped) / middle / GATE_STEP_V
     source = vss_profile()
     gradient = -gm_over_id * (source - np.average(source, weights=[units for _, units in netlists.CELLS]))
 
@@ -148,9 +148,9 @@ def run(folder, header, netlist, vdd, dvdd, iref=None):
         "units": [units for _, units in netlists.CELLS],
         "avdd": vdd,
         "r_load": LOAD_OHMS,
-        "v_ref": float(levels[middle]),
-        "current_a": pair_a[:, middle].tolist(),
-        "current_b": pair_b[:, middle].tolist(),
+        "v_ref": float(levels[1]),
+        "current_a": middle.tolist(),
+        "current_b": pair_b.tolist(),
         "conductance": conductance.tolist(),
         "gm_over_id": gm_over_id.tolist(),
         "vss_source_v": source.tolist(),

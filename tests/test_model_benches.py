@@ -78,8 +78,52 @@ def test_vss_profile_missing_or_garbled_fails(tmp_path, monkeypatch):
         cells.vss_profile()
 
 
-def test_cell_sweep_of_wrong_length_fails(tmp_path):
-    names = [name for name, _ in cells.netlists.CELLS]
-    (tmp_path / "short.dat").write_text("\n".join(" ".join(["1.1"] + ["1e-4"] * len(names)) for _ in range(2)))
-    with pytest.raises(cells.BenchError):
-        cells.read_sweep(tmp_path / "short.dat")
+def cell_table(path, vdd=1.2, dvdd=1.2, edit=None):
+    """A cells.dat in the layout of the deck, each cell k at (k + 1) uA plus the point's index in nA."""
+    rows = []
+    for index, (outp, gap, gbp, step) in enumerate(cells.point_levels(vdd, dvdd)):
+        currents = [(k + 1) * 1e-6 + index * 1e-9 for k in range(len(cells.netlists.CELLS))]
+        rows.append([float(index), outp, gap, gbp, 0.45 + step, 0.45, *currents])
+    if edit:
+        edit(rows)
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_cell_points_give_the_currents_of_each_point(tmp_path):
+    cell_table(tmp_path / "cells.dat")
+    currents = cells.read_points(tmp_path / "cells.dat", 1.2, 1.2)
+    assert currents.shape == (len(cells.POINTS), 36)
+    assert currents[:, 0] == pytest.approx([1e-6 + index * 1e-9 for index in range(len(cells.POINTS))])
+    assert currents[4, 35] == pytest.approx(36e-6 + 4e-9)
+    assert [pair for pair, _, _ in cells.POINTS] == ["A", "A", "A", "A", "B"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: rows.pop(), "indices"),
+    (lambda rows: rows[1].__setitem__(1, 1.15), "point 1 ran OUTP"),
+    (lambda rows: rows[4].__setitem__(3, 0.0), "point 4 ran OUTP, GAP, GBP"),
+    (lambda rows: rows[3].__setitem__(4, 0.45), "point 3"),
+])
+def test_a_cell_sweep_of_wrong_length_or_level_fails(tmp_path, edit, message):
+    cell_table(tmp_path / "cells.dat", edit=edit)
+    with pytest.raises(cells.BenchError, match=message):
+        cells.read_points(tmp_path / "cells.dat", 1.2, 1.2)
+
+
+def test_a_garbled_or_missing_cell_sweep_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        cells.read_points(tmp_path / "cells.dat", 1.2, 1.2)
+    cell_table(tmp_path / "cells.dat", edit=lambda rows: rows[2].__setitem__(7, float("nan")))
+    with pytest.raises(measure.MeasureError, match="nan"):
+        cells.read_points(tmp_path / "cells.dat", 1.2, 1.2)
+
+
+def test_cell_index_sources_set_every_point(tmp_path):
+    text = cells.deck("", "cells.spice", 1.2, 1.2, "100u")
+    sources = text.split("* ---------------------------------------------------------------- sweep index")[1]
+    sources = sources.split("* ---------------------------------------------------------------- cells")[0]
+    lines = ["VBIAS VBN_BIAS 0 0.45", *sources.strip().splitlines()]
+    table = run_small_deck(tmp_path, lines, f"dc VINDEX 0 {len(cells.POINTS) - 1} 1", cells.LEVEL_COLUMNS)
+    for index, (outp, gap, gbp, step) in enumerate(cells.point_levels(1.2, 1.2)):
+        found = [table[column][index] for column in cells.LEVEL_COLUMNS]
+        assert found == pytest.approx([outp, gap, gbp, 0.45 + step, 0.45], abs=1e-9), index
