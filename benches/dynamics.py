@@ -2,83 +2,6 @@
 # ---------------------------------------------------------------------------
 # dynamics.py  switching dynamics of the cells for the model
 # ---------------------------------------------------------------------------
-"""Dynamic parameters of the Python model at one corner and sample, written to dynamics.json.
-
-    python3 benches/dynamics.py      (a command bench: $SIGNOFF_DIR, $SIGNOFF_HEADER, ...)
-
-The model bench calls run(folder, header, netlist, dvdd) itself. Three ngspice runs are made:
-
-small_signal  The bias and trim DAC at trim code 16 with four unary cells, VBN and VCAS loaded
-              as in the handoff bench by the rest of the array. Cells A and B sit at full scale
-              on outputs held at AVDD - 0.1 V, for .noise of the sum and of the difference of
-              their currents. A cell steered onto its P output, a cell steered away from it and
-              a bare output bus wire each sit behind 25 ohm to AVDD - 0.05 V and take an AC
-              current, for the output capacitance. Its operating point sets the VBN and VCAS
-              sources of the other two runs.
-array         The clock buffer and every cell with its two drivers, in the order of the macro's
-              top level, with each cell's units as one device of m = units. Outputs are held at
-              AVDD - 0.05 V. Pair A starts with both gates high; the first falling edge raises
-              both gates of pair B and the second both gates of pair A, so every one of the 144
-              gates rises once and both edges see the same load. Each falling edge follows a
-              rising edge that loads the data, the first one too, which on a matched circuit
-              at tt brought pair A and pair B from 0.5 ps apart to 0.1 ps. Only gates and CLK
-              are read.
-sizes         One cell of each size (32, 1, 2, 4, 8 and 16 units) with its own two drivers and
-              one unit device of m = units, on the VBN and VCAS of the small_signal run. The
-              clock buffer carries the clock inputs of the other 60 drivers as the handoff
-              bench does. Each output of each cell reaches its held level through its own
-              0 V source, whose current is integrated in the deck. A lead edge hands the
-              current from BN to AP, and four measured falling edges then hand it
-              AP-BP-AN-BN-AP, which makes a same-side and an opposite-side handoff into each
-              side, once with P at AVDD and N at AVDD - 0.1 V and once the other way round.
-
-Budget and draws. The bench must stay within 0.6 CPU-minute at tt. An earlier cut of the array
-run that expanded the current-source array ahead of the drivers, for the whole circuit's draws,
-took 40 CPU-seconds alone at tt against 25 without it, so the array run leaves the
-current-source array out, and its clock buffer and drivers draw their own mismatch for the
-sample, not the whole circuit's. The bias comes first in the small_signal run, as in the whole
-circuit, so VBN and VCAS carry the whole circuit's bias draws. The sizes run draws its
-own mismatch again, so the charges are a size's, not a cell's: every cell of a size takes that
-size's charges, and every switch of a side takes the side's value, since a pair A against pair B
-difference drawn in the sizes run would belong to another circuit. Pair A against pair B timing
-comes from the array run alone. Every transient runs at reltol 1e-3 times reltol_scale, and at
-tt a run at reltol_scale 0.1 moved the skews by up to 1.5 ps and delay_s by 3.0 ps. With the
-charges integrated in the deck, the sizes run alone at reltol_scale 0.1 moved its charges by up
-to 0.06 fC and its offsets by up to 2.2 ps.
-
-Definitions, in SI units, with cells in the order of netlists.CELLS and switches AP, AN, BP, BN:
-
-skew_s       The time at which the entering gate crosses DVDD/2 after the falling edge (array
-             run), plus the size's offset, less the mean of all 144 entries. The offset runs from
-             that gate crossing to the centroid of the differential current step in the sizes
-             run (mean of its opposite-side handoffs at both levels), and offset_s lists it.
-             Current crossings are not used, because gate-drain feedthrough of a few hundred uA
-             and the make-before-break plateau at half current move them by tens of ps with
-             the time step.
-delay_s      The mean of the same 144 times, from the falling CLK at the macro pin crossing
-             DVDD/2.
-charge_*_c   Charge into the output the cell ends on less the charge into the other output, each
-             beyond an ideal step at the gate crossing plus the size's offset, over 5 ns from
-             1 ns before the falling edge of the clock source, which ends before the next rising
-             edge. Each step runs from the output's current at the start of that window to its
-             current at the end. Charges carry the sign of the output current (into the pin). The
-             model takes P less N, so both outputs are needed: the charge into the other output
-             reached 0.19 fC for a 32-unit cell at ss_cold. The shape is [cell][switch][level], and
-             the level is that of the output the cell ends on (level_v holds AVDD and
-             AVDD - 0.1 V), with the other output at the other level, as at the two ends of the
-             code range. charge_other_*_c holds the charge into the other output alone.
-c_out_f      The fixed part is the bare output bus wire. per_unit_on and per_unit_off are what
-             one unit adds to an output when steered onto it or away from it, at AVDD - 0.05 V
-             and as the mean of 10 to 50 MHz. The fixture's 1 pF pad is not included.
-noise_a2_hz  An estimate from .noise: the mean one-sided PSD of the differential output current
-             at full scale from 1 to 50 MHz (noise_spectrum has the points). The difference of
-             cells A and B holds twice one cell's own noise (units, cascode, switch), which
-             scales with the 1023 units at full scale. The sum adds four times the bias noise
-             that both cells take in phase through the mirror, which scales with the square of
-             the units. Above about 15 MHz the sum falls slightly below the difference, and
-             the bias noise is taken as zero wherever it does.
-"""
-
 import json
 import os
 import re
@@ -88,12 +11,13 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
-from measure import beyond_step, crossing, span, step_charge, step_time, window  # noqa: E402,F401
+from measure import beyond_step, crossing, step_time, window  # noqa: E402
 from spicerun import BenchError, netlists  # noqa: E402
 
 MeasureError = measure.MeasureError
@@ -105,10 +29,12 @@ DATA_EDGE = 60e-12
 FIRST_RISE = 1e-9
 LEAD = 1e-9
 WINDOW = 5e-9
+END_MEAN = 0.5e-9
 SETTLED = 1.5e-9
 LOAD_OHM = 25
 FULL_SCALE_DROP = 0.1
 LEVEL_DROPS = [0.0, FULL_SCALE_DROP]
+MIDDLE_DROP = FULL_SCALE_DROP / 2
 GATE_RAIL_FRACTION = 0.1
 TRIM_CODE = 16
 INTEGRATOR_F = 1e-12
@@ -123,26 +49,43 @@ NOISE_POINTS = 50
 CAPACITANCE_BAND = (10e6, 50e6)
 
 SWITCHES = ["AP", "AN", "BP", "BN"]
+KINDS = ["same", "opposite"]
 UNITS = dict(netlists.CELLS)
 SIZES = list(dict.fromkeys(units for _, units in netlists.CELLS))
 
-# Gate states (AP, AN, BP, BN) before the first falling edge and after each one
-ARRAY_STATES = [(1, 1, 0, 0), (0, 0, 1, 1), (1, 1, 0, 0)]
-HANDOFFS = ["BP", "AN", "BN", "AP"]
+# ---------------------------------------------------------------- handoff sequences
+# The conducting switch at the operating point and after each falling edge. The first edge is a
+# lead edge and is not measured: the first handoff after the operating point differed from the
+# same handoff four edges later by 0.089 fC in the charge of a 32-unit cell at ss_cold.
+# The array run enters every switch once from its own side and once from the other, and the
+# sizes run makes one handoff of each kind.
+LEAD_EDGES = 1
+ARRAY_SEQUENCE = ["BN", "AP", "BP", "AN", "BN", "AP", "BN", "AN", "BP", "AP"]
+ARRAY_HANDOFFS = [(kind, switch) for kind in KINDS for switch in SWITCHES]
+SIZES_SEQUENCE = ["BN", "AP", "BP", "AN"]
+SIZES_HANDOFFS = [("same", "BP"), ("opposite", "AN")]
 
-# The sizes run starts on BN and hands the current to AP at a lead edge, which is not measured.
-# Started on AP, the first opposite handoff at ss_cold split 0.26 fC between the P and N charges
-# of a 32-unit cell with the edge rather than the side, and a lead cycle removed the split.
-SIZES_LEAD = ["BN", "AP"]
-SIZES_STATES = [tuple(int(switch == name) for switch in SWITCHES) for name in [*SIZES_LEAD, *HANDOFFS]]
+# Output levels (P, N) of the two copies of each size in the sizes run
+SIZE_COPIES = {"H": ("AVDD", "LOW"), "L": ("LOW", "AVDD")}
 
 FILE = "dynamics.json"
 RELTOL = 1e-3
 TIME_STEP = 1e-9
-MINUTES = {"small_signal": 5, "array": 15, "sizes": 10}
+MINUTES = {"small_signal": 5, "array": 20, "sizes": 10}
+
+# ---------------------------------------------------------------- mismatch draws
+# Draws that one instance of each kit device takes from the sample's sequence as the deck is
+# expanded, measured with the kit's mismatch sections. A MOS device evaluates the four agauss
+# calls of all six of its instance lines, inactive .if branches included, whatever its w, l and m,
+# and cap_cmim takes two draws for its one agauss call.
+KIT_DRAWS = {"sg13_lv_nmos": 24, "sg13_lv_pmos": 24, "rsil": 3, "rhigh": 3, "rppd": 3, "cap_cmim": 2,
+             "cparasitic": 0}
+RANDOM_CALL = re.compile(r"\b(a?gauss|a?unif|limit)\s*\(", re.IGNORECASE)
+TOP_NETLIST = ROOT / "spice" / "qsdac.spice"
+FIRST_DRIVEN = "XCLK"
 
 
-# ---------------------------------------------------------------- measurements
+# ---------------------------------------------------------------- records
 def read_record(path, names):
     """Columns of a wrdata file by name, with an increasing scale of at least two points."""
     columns = measure.read_columns(path, names)
@@ -152,7 +95,42 @@ def read_record(path, names):
     return columns
 
 
-# ---------------------------------------------------------------- common deck parts
+# ---------------------------------------------------------------- handoff sequences
+def sequence_states(sequence):
+    """Gate states (AP, AN, BP, BN) at the operating point and after each falling edge."""
+    unknown = [switch for switch in sequence if switch not in SWITCHES]
+    if unknown:
+        raise BenchError(f"switches {unknown} in a handoff sequence")
+    return [tuple(int(switch == conducting) for switch in SWITCHES) for conducting in sequence]
+
+
+def kind_of(entering, leaving):
+    return "same" if entering[1] == leaving[1] else "opposite"
+
+
+def measured_edges(sequence):
+    """Edge number, entering switch, leaving switch and kind of every measured falling edge."""
+    edges = []
+    for edge in range(LEAD_EDGES + 1, len(sequence)):
+        entering, leaving = sequence[edge], sequence[edge - 1]
+        if entering == leaving:
+            raise BenchError(f"edge {edge} of the handoff sequence keeps {entering}")
+        edges.append((edge, entering, leaving, kind_of(entering, leaving)))
+    return edges
+
+
+def check_coverage(sequence, wanted):
+    """The measured edges of a sequence make each (kind, entering switch) of wanted exactly once."""
+    found = sorted((kind, entering) for _, entering, _, kind in measured_edges(sequence))
+    if found != sorted(wanted):
+        raise BenchError(f"the handoff sequence {sequence} measures {found}, not {sorted(wanted)}")
+
+
+def window_of(edge):
+    start = fall_time(edge) - LEAD
+    return start, start + WINDOW
+
+
 def rise_time(edge):
     """Start of the clock source's rising edge before falling edge number edge (1, 2, ...)."""
     return FIRST_RISE + (edge - 1) * PERIOD
@@ -162,6 +140,7 @@ def fall_time(edge):
     return rise_time(edge) + PERIOD / 2
 
 
+# ---------------------------------------------------------------- common deck parts
 def clock(clkd_ff, clkdb_ff):
     """The clock source, the clock buffer and its loads.
 
@@ -223,18 +202,47 @@ def transient_options():
     return f".options klu reltol={RELTOL * spicerun.reltol_scale():.0e}"
 
 
-def driven_cell(name, units, outputs, states):
-    """A cell with its two drivers, gate wires and unit device, as the macro's top level has them,
-    and the initial conditions of its drivers."""
+def driven_cell(name, units, states):
+    """A cell with its two drivers and gate wires, as the macro's top level has them, and the
+    initial conditions of its drivers. Its outputs are P_<name> and N_<name>, its unit source
+    drain SRC_<name>."""
     gates = [f"G{switch}_{name}" for switch in SWITCHES]
     lines = [f"XDRVA_{name} DVDD 0 CLKD CLKDB QAP QAN {gates[0]} {gates[1]} driver",
              f"XDRVB_{name} DVDD 0 CLKD CLKDB QBP QBN {gates[2]} {gates[3]} driver",
-             f"XCELL_{name} SRC_{name} VCAS {' '.join(gates)} {outputs} 0 dac_cell units={units}",
-             *unit_source(name, f"SRC_{name}", units),
+             f"XCELL_{name} SRC_{name} VCAS {' '.join(gates)} P_{name} N_{name} 0 dac_cell units={units}",
              *(f"XW{gate} {gate} 0 cparasitic c={netlists.GATE_ROUTE_FF}f" for gate in gates)]
     initial = (driver_state(f"xdrva_{name}", gates[:2], [state[:2] for state in states])
                + driver_state(f"xdrvb_{name}", gates[2:], [state[2:] for state in states]))
     return lines, initial
+
+
+def held_outputs(name, level_p, level_n):
+    """Each output of a cell reaches its held level through its own 0 V source, whose current is
+    integrated in the deck."""
+    lines = [f"VP_{name} {level_p} P_{name} 0", f"VN_{name} {level_n} N_{name} 0"]
+    initial = []
+    for side in "PN":
+        lines += integrator(f"V{side}_{name}", f"Q{side}_{name}")
+        initial.append(f".ic v(Q{side}_{name})=0")
+    return lines, initial
+
+
+def integrator(source, node):
+    """The running integral of the current through source, as the voltage of node times INTEGRATOR_F.
+
+    The charges and the levels at the ends of each window come from these rather than from the
+    written current samples. At reltol 1e-3
+    the gate feedthrough lobes of about 17 fC were too coarsely sampled for a trapezoid sum, which
+    read the same-side charge of a 32-unit cell as -0.28 fC against about 0 at 10 ps steps. The
+    capacitor is integrated with the simulator's own formula, so the charge is conserved. The
+    resistor is there for the operating point only.
+    """
+    return [f"F{node} 0 {node} {source} 1", f"C{node} {node} 0 {INTEGRATOR_F:g}", f"R{node} {node} 0 1e15"]
+
+
+def cell_vectors(name):
+    name = name.lower()
+    return [f"v(g{switch.lower()}_{name})" for switch in SWITCHES] + [f"v(qp_{name})", f"v(qn_{name})"]
 
 
 def deck(title, header, netlist, body, control):
@@ -326,24 +334,142 @@ def small_signal_figures(folder):
     return {name[2:-1]: value for name, value in bias.items()}, c_out, noise
 
 
+# ---------------------------------------------------------------- mismatch draws
+def logical_lines(text):
+    """Lines of a netlist with comments dropped and continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r"\s\$.*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("a netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Body lines of every .subckt of a netlist, by lower-case name."""
+    cells, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            if current is not None or len(words) < 2:
+                raise BenchError(f"a .subckt inside {current} or without a name: {line!r}")
+            current = words[1].lower()
+            cells[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            cells[current].append(line)
+    if current is not None:
+        raise BenchError(f"subcircuit {current} has no .ends")
+    return cells
+
+
+def instance(line):
+    """Instance name and lower-case subcircuit of an X line."""
+    tokens = re.sub(r"\{[^}]*\}|'[^']*'", "0", line).split()
+    named = [index for index, token in enumerate(tokens) if "=" in token]
+    last = named[0] if named else len(tokens)
+    if last < 2:
+        raise BenchError(f"no subcircuit in {line!r}")
+    return tokens[0], tokens[last - 1].lower()
+
+
+def kit_devices(cells, cell, path=()):
+    """Kit devices of one instance of a subcircuit of the netlist, in the order ngspice expands them."""
+    if cell in path:
+        raise BenchError(f"subcircuit {cell} holds itself")
+    devices = []
+    for line in cells[cell]:
+        if RANDOM_CALL.search(line):
+            raise BenchError(f"subcircuit {cell} draws in its own line {line!r}")
+        if line[0].lower() != "x":
+            continue
+        _, inner = instance(line)
+        devices += kit_devices(cells, inner, (*path, cell)) if inner in cells else [inner]
+    return devices
+
+
+def draws_of(cells, cell):
+    devices = kit_devices(cells, cell) if cell in cells else [cell]
+    unknown = sorted(set(devices) - set(KIT_DRAWS))
+    if unknown:
+        raise BenchError(f"{cell} holds kit devices {unknown} whose draws are not known")
+    return [KIT_DRAWS[device] for device in devices]
+
+
+def bench_order():
+    """Instances of the top level that the array run holds, in the top level's order."""
+    return [FIRST_DRIVEN] + [f"{block}_{name}" for name, _ in netlists.CELLS for block in ("XDRVA", "XDRVB", "XCELL")]
+
+
+def draw_prefix(netlist_text, top_text):
+    """(instance, draws of each kit device) of the top level's instances ahead of the clock buffer.
+
+    The devices of the cells' netlist are counted, so that the extracted array counts as drawn.
+    The instances that draw from the clock buffer on must come in the order of the array run.
+    """
+    cells = subcircuits(netlist_text)
+    top = subcircuits(top_text).get("qsdac")
+    if not top:
+        raise BenchError("the top netlist has no subcircuit qsdac")
+    placed = [instance(line) for line in top if line[0].lower() == "x"]
+    names = [name for name, _ in placed]
+    if FIRST_DRIVEN not in names:
+        raise BenchError(f"the top level has no {FIRST_DRIVEN}")
+    first = names.index(FIRST_DRIVEN)
+    drawing = [name for name, cell in placed[first:] if any(draws_of(cells, cell))]
+    wanted = bench_order()
+    if drawing[:len(wanted)] != wanted:
+        raise BenchError(f"from {FIRST_DRIVEN} on the top level draws in the order {drawing[:8]} ..., "
+                         f"not in the order of the array run {wanted[:8]} ...")
+    return [(name, draws_of(cells, cell)) for name, cell in placed[:first]]
+
+
+def draw_stubs(prefix):
+    """Resistors of 1e15 ohm from node DRAWS to ground, each taking the draws of one kit device."""
+    counts = sorted({count for _, draws in prefix for count in draws if count})
+    lines = []
+    for count in counts:
+        calls = "".join("+0*agauss(0,1,1)" for _ in range(count))
+        lines += [f".subckt draws{count} a", f"R1 a 0 r='1e15{calls}'", f".ends draws{count}"]
+    for name, draws in prefix:
+        lines += [f"XDRAW_{name}_{number} DRAWS draws{count}" for number, count in enumerate(draws) if count]
+    return lines
+
+
 # ---------------------------------------------------------------- array
-def array_deck(header, netlist, bias):
-    body = supplies(bias) + [
-        *clock(netlists.CLOCK_ROUTE_FF, netlists.CLOCK_ROUTE_FF),
-        *data_sources(ARRAY_STATES),
-        f"VDROPP AVDD OUTP {FULL_SCALE_DROP / 2:g}",
-        f"VDROPN AVDD OUTN {FULL_SCALE_DROP / 2:g}",
-    ]
-    states = []
+def array_deck(header, netlist, bias, stubs):
+    """Every cell with its two drivers behind the clock buffer, on the whole circuit's draws."""
+    states = sequence_states(ARRAY_SEQUENCE)
+    body = [*supplies(bias), *stubs, *clock(netlists.CLOCK_ROUTE_FF, netlists.CLOCK_ROUTE_FF),
+            *data_sources(states), f"VMIDDLE AVDD MIDDLE {MIDDLE_DROP:g}"]
+    sources, initial = [], []
     for name, units in netlists.CELLS:
-        cell, initial = driven_cell(name, units, "OUTP OUTN", ARRAY_STATES)
-        body += cell
-        states += initial
-    body += states + [transient_options()]
-    vectors = "v(clk) " + " ".join(f"v({gate.lower()})" for gate in netlists.gate_names())
-    stop = fall_time(len(ARRAY_STATES) - 1) + SETTLED + 0.2e-9
-    control = [f"save {vectors}", f"tran {TIME_STEP:g} {stop:g} 0 {PERIOD / 2:g}", f"wrdata array.dat {vectors}"]
-    return deck("qsdac driver array timing", header, netlist, body, control)
+        cell, drivers = driven_cell(name, units, states)
+        outputs, charges = held_outputs(name, "MIDDLE", "MIDDLE")
+        body += cell + outputs
+        sources += unit_source(name, f"SRC_{name}", units)
+        initial += drivers + charges
+
+    # The unit sources draw after every device whose draws follow the whole circuit's.
+    body += sources + initial + [transient_options()]
+    names = [name for name, _ in netlists.CELLS]
+    return transient_deck("qsdac handoffs of every cell on the whole circuit's draws", header, netlist, body,
+                          names, ARRAY_SEQUENCE, "array")
+
+
+def transient_deck(title, header, netlist, body, names, sequence, run):
+    vectors = " ".join(["v(clk)"] + [vector for name in names for vector in cell_vectors(name)])
+    _, stop = window_of(len(sequence) - 1)
+    control = [f"save {vectors}", f"tran {TIME_STEP:g} {stop + 0.2e-9:g} 0 {PERIOD / 2:g}",
+               f"wrdata {run}.dat {vectors}"]
+    return deck(title, header, netlist, body, control)
 
 
 def check_gates(columns, states, dvdd, edge_times):
@@ -366,169 +492,216 @@ def check_times(count):
     return [fall_time(1) - LEAD] + [fall_time(edge) + SETTLED for edge in range(1, count)]
 
 
-def rise_times(columns, states, dvdd, name):
-    """Gate crossings of DVDD/2 after the falling edge at which each gate rises, from that edge."""
-    times = {}
-    for edge in range(1, len(states)):
-        for index, switch in enumerate(SWITCHES):
-            if states[edge][index] and not states[edge - 1][index]:
-                node = f"v(g{switch.lower()}_{name.lower()})"
-                times[switch] = gate_rise(columns, node, edge, dvdd) - fall_time(edge)
-    return times
-
-
-def array_times(folder, dvdd):
-    names = [name for name, _ in netlists.CELLS]
-    vectors = ["v(clk)"] + [f"v({gate.lower()})" for gate in netlists.gate_names()]
-    columns = read_record(folder / "array.dat", vectors)
-    columns["cells"] = names
-    check_gates(columns, ARRAY_STATES, dvdd, check_times(len(ARRAY_STATES)))
-    cells = [rise_times(columns, ARRAY_STATES, dvdd, name) for name in names]
-    if any(set(cell) != set(SWITCHES) for cell in cells):
-        raise MeasureError("the array pattern does not raise every gate")
-    times = np.array([[cell[switch] for switch in SWITCHES] for cell in cells])
-    clock = [crossing(columns["x"], columns["v(clk)"], dvdd / 2, fall_time(edge), fall_time(edge) + SETTLED,
-                      rising=False) - fall_time(edge) for edge in range(1, len(ARRAY_STATES))]
-    return times, float(np.mean(clock))
-
-
-# ---------------------------------------------------------------- sizes
-def size_name(units):
-    return f"SIZE{units}"
-
-
-def sizes_deck(header, netlist, bias):
-    missing = 2 * (len(netlists.CELLS) - len(SIZES))
-    clkd, clkdb = (netlists.CLOCK_ROUTE_FF + missing * load for load in CLOCK_LOAD_PER_DRIVER_FF)
-    body = [*supplies(bias), *clock(clkd, clkdb), *data_sources(SIZES_STATES),
-            "VDROPP AVDD OUTP 0", f"VDROPN AVDD OUTN {FULL_SCALE_DROP:g}"]
-    states = []
-    for units in SIZES:
-        name = size_name(units)
-        cell, initial = driven_cell(name, units, f"P_{name} N_{name}", SIZES_STATES)
-        body += cell + [f"VP_{name} OUTP P_{name} 0", f"VN_{name} OUTN N_{name} 0"]
-        for side in "PN":
-            body += integrator(f"V{side}_{name}", f"Q{side}_{name}")
-            states.append(f".ic v(Q{side}_{name})=0")
-        states += initial
-    body += states + [transient_options()]
-    vectors = " ".join(size_vectors())
-    stop = fall_time(len(SIZES_STATES) - 1) - LEAD + WINDOW + 0.2e-9
-    transient = f"tran {TIME_STEP:g} {stop:g} 0 {PERIOD / 2:g}"
-    control = [f"save {vectors}", transient, f"wrdata sizes_p_high.dat {vectors}",
-               f"alter vdropp dc = {FULL_SCALE_DROP:g}", "alter vdropn dc = 0", transient,
-               f"wrdata sizes_p_low.dat {vectors}"]
-    return deck("qsdac handoffs of one cell of each size", header, netlist, body, control)
-
-
-def integrator(source, node):
-    """The running integral of the current through source, as the voltage of node times INTEGRATOR_F.
-
-    The charges come from these rather than from the written current samples. At reltol 1e-3
-    the gate feedthrough lobes of about 17 fC were too coarsely sampled for a trapezoid sum, which
-    read the same-side charge of a 32-unit cell as -0.28 fC against about 0 at 10 ps steps. The
-    capacitor is integrated with the simulator's own formula, so the charge is conserved. The
-    resistor is there for the operating point only.
-    """
-    return [f"F{node} 0 {node} {source} 1", f"C{node} {node} 0 {INTEGRATOR_F:g}", f"R{node} {node} 0 1e15"]
-
-
-def size_vectors():
-    names = []
-    for units in SIZES:
-        name = size_name(units).lower()
-        names += [f"v(g{switch.lower()}_{name})" for switch in SWITCHES] + [f"i(vp_{name})", f"i(vn_{name})"]
-        names += [f"v(qp_{name})", f"v(qn_{name})"]
-    return names
-
-
-def output_span(columns, output, name, start, end, sign=1):
-    """span() of the current into one output of a size, or of sign times P less N for output "pn"."""
-    current = {side: columns[f"i(v{side}_{name})"] for side in "pn"}
-    charge = {side: columns[f"v(q{side}_{name})"] * INTEGRATOR_F for side in "pn"}
-    if output == "pn":
-        return span(columns["x"], sign * (current["p"] - current["n"]), start, end,
-                    sign * (charge["p"] - charge["n"]))
-    return span(columns["x"], current[output], start, end, charge[output])
-
-
-def handoff_windows():
-    """Edge, entering switch, previous switch and window of each measured falling edge of the
-    sizes run, which follow the lead edge."""
-    previous = [SIZES_LEAD[-1], *HANDOFFS[:-1]]
-    return [(edge, entering, leaving, fall_time(edge) - LEAD, fall_time(edge) - LEAD + WINDOW)
-            for edge, (entering, leaving) in enumerate(zip(HANDOFFS, previous), start=len(SIZES_LEAD))]
-
-
 def gate_rise(columns, gate, edge, dvdd):
     start = fall_time(edge)
     return crossing(columns["x"], columns[gate], dvdd / 2, start, start + SETTLED)
 
 
-def size_offsets(records, dvdd):
-    """Per size, the mean time from the entering gate's DVDD/2 crossing to the centroid of the
-    differential current step, over the opposite-side transitions of both runs."""
-    offsets = {}
-    for units in SIZES:
-        name = size_name(units).lower()
-        spans = []
-        for columns in records.values():
-            for edge, entering, leaving, start, end in handoff_windows():
-                if entering[1] == leaving[1]:
-                    continue
-                sign = 1 if entering[1] == "P" else -1
-                gate = gate_rise(columns, f"v(g{entering.lower()}_{name})", edge, dvdd)
-                spans.append(step_time(*output_span(columns, "pn", name, start, end, sign), start, end) - gate)
-        offsets[units] = float(np.mean(spans))
-    return offsets
+def integral_span(time, integral, start, end):
+    """Area over [start, end] and the mean levels over its first and its last END_MEAN, all from a
+    running integral.
 
-
-def size_charges(records, offsets, dvdd):
-    """Charges per size and kind as [switch][level], every switch of a side taking that side's value.
-
-    Kinds same and opposite hold the charge into the output the cell ends on less that into the
-    other output, and other_same and other_opposite the charge into the other output alone.
+    The current at a window's end was first read from the written points, which lie up to 2 ns
+    apart there, and the interpolation moved the same-side charge of a 32-unit cell by up to
+    0.03 fC with the placement of the points. The integral's own interpolation is good to
+    0.003 fC against a run at reltol 1e-4.
     """
-    kinds = ("same", "opposite", "other_same", "other_opposite")
-    charges = {units: {kind: np.full((len(SWITCHES), len(LEVEL_DROPS)), np.nan) for kind in kinds} for units in SIZES}
-    for run, columns in records.items():
-        for units in SIZES:
-            name = size_name(units).lower()
-            for edge, entering, leaving, start, end in handoff_windows():
-                side, other = entering[1].lower(), "n" if entering[1] == "P" else "p"
-                kind = "same" if entering[1] == leaving[1] else "opposite"
-                ending = output_span(columns, side, name, start, end)
-                if kind == "opposite" and not abs(ending[1]) < 0.1 * abs(ending[2]):
-                    raise MeasureError(f"{size_name(units)} did not hand its current into {entering} at "
-                                       f"edge {edge} ({ending[1]:.3g} A to {ending[2]:.3g} A)")
-                step = gate_rise(columns, f"v(g{entering.lower()}_{name})", edge, dvdd) + offsets[units]
-                level = 0 if (side == "p") == (run == "p_high") else 1
-                switches = [index for index, switch in enumerate(SWITCHES) if switch[1] == entering[1]]
-                into_other = beyond_step(*output_span(columns, other, name, start, end), start, end, step)
-                into_ending = beyond_step(*ending, start, end, step)
-                for target, value in ((kind, into_ending - into_other), (f"other_{kind}", into_other)):
-                    if not np.all(np.isnan(charges[units][target][switches, level])):
-                        raise MeasureError(f"the handoff pattern repeats a {target} transition of size {units}")
-                    charges[units][target][switches, level] = value
-    for units, values in charges.items():
-        for kind, table in values.items():
-            if np.any(np.isnan(table)):
-                raise MeasureError(f"the handoff pattern left {kind} charges of size {units} unmeasured")
+    window(time, integral, start, end)
+    if not END_MEAN < (end - start) / 2:
+        raise MeasureError(f"a window of {(end - start) * 1e9:.3g} ns holds no mean of {END_MEAN * 1e9:.3g} ns at each end")
+    at = np.interp([start, start + END_MEAN, end - END_MEAN, end], time, integral)
+    return float(at[3] - at[0]), float(at[1] - at[0]) / END_MEAN, float(at[3] - at[2]) / END_MEAN
+
+
+def output_span(columns, output, name, start, end, sign=1):
+    """integral_span() of the current into one output of a cell, or of sign times P less N for output "pn"."""
+    charge = {side: columns[f"v(q{side}_{name})"] * INTEGRATOR_F for side in "pn"}
+    if output == "pn":
+        return integral_span(columns["x"], sign * (charge["p"] - charge["n"]), start, end)
+    return integral_span(columns["x"], charge[output], start, end)
+
+
+def cell_handoffs(columns, name, sequence, dvdd):
+    """Records of one cell's measured handoffs, by (kind, entering switch).
+
+    Each holds the edge, its window, the entering gate's DVDD/2 crossing, the centroid of the
+    differential current step (opposite-side handoffs only), and the span() of the current into
+    the output the cell ends on and into the other output.
+    """
+    name = name.lower()
+    handoffs = {}
+    for edge, entering, _, kind in measured_edges(sequence):
+        if (kind, entering) in handoffs:
+            raise MeasureError(f"the handoff pattern repeats a {kind} handoff into {entering}")
+        start, end = window_of(edge)
+        side = entering[1].lower()
+        ending = output_span(columns, side, name, start, end)
+        other = output_span(columns, "n" if side == "p" else "p", name, start, end)
+        gate = gate_rise(columns, f"v(g{entering.lower()}_{name})", edge, dvdd)
+        centroid = None
+        if kind == "opposite":
+            if not abs(ending[1]) < 0.1 * abs(ending[2]):
+                raise MeasureError(f"{name.upper()} did not hand its current into {entering} at edge {edge} "
+                                   f"({ending[1]:.3g} A to {ending[2]:.3g} A)")
+            sign = 1 if side == "p" else -1
+            centroid = step_time(*output_span(columns, "pn", name, start, end, sign), start, end)
+        handoffs[kind, entering] = {"edge": edge, "window": (start, end), "gate": gate, "centroid": centroid,
+                                    "ending": ending, "other": other}
+    return handoffs
+
+
+def mean_offset(*records):
+    """Mean time from the gate crossing to the centroid over the opposite-side handoffs of records."""
+    offsets = [handoff["centroid"] - handoff["gate"] for handoffs in records
+               for (kind, _), handoff in handoffs.items() if kind == "opposite"]
+    if not offsets:
+        raise MeasureError("the handoff pattern makes no opposite-side handoff")
+    return float(np.mean(offsets))
+
+
+def handoff_charges(handoffs, offset):
+    """(charge into the output the cell ends on less that into the other, charge into the other) of
+    each handoff, each beyond an ideal step at the entering gate's crossing plus offset."""
+    charges = {}
+    for key, handoff in handoffs.items():
+        step = handoff["gate"] + offset
+        into_other = beyond_step(*handoff["other"], *handoff["window"], step)
+        charges[key] = (beyond_step(*handoff["ending"], *handoff["window"], step) - into_other, into_other)
     return charges
 
 
+def clock_delay(columns, dvdd, count):
+    """Mean time from the falling edge of the clock source to CLK at the macro pin crossing DVDD/2."""
+    return float(np.mean([crossing(columns["x"], columns["v(clk)"], dvdd / 2, fall_time(edge),
+                                   fall_time(edge) + SETTLED, rising=False) - fall_time(edge)
+                          for edge in range(LEAD_EDGES + 1, count)]))
+
+
+def read_run(path, names, sequence, dvdd):
+    columns = read_record(path, ["v(clk)"] + [vector for name in names for vector in cell_vectors(name)])
+    columns["cells"] = names
+    check_gates(columns, sequence_states(sequence), dvdd, check_times(len(sequence)))
+    return columns
+
+
+def array_figures(folder, dvdd):
+    """Per cell the offset, and per cell and switch the gate time of the opposite-side handoff and
+    the charges of each kind at the middle level."""
+    check_coverage(ARRAY_SEQUENCE, ARRAY_HANDOFFS)
+    names = [name for name, _ in netlists.CELLS]
+    columns = read_run(folder / "array.dat", names, ARRAY_SEQUENCE, dvdd)
+    shape = (len(names), len(SWITCHES))
+    figures = {key: np.zeros(shape) for key in ("rise", *KINDS, *(f"other_{kind}" for kind in KINDS))}
+    figures["offset"] = np.zeros(len(names))
+    for row, name in enumerate(names):
+        handoffs = cell_handoffs(columns, name, ARRAY_SEQUENCE, dvdd)
+        offset = figures["offset"][row] = mean_offset(handoffs)
+        charges = handoff_charges(handoffs, offset)
+        for column, switch in enumerate(SWITCHES):
+            opposite = handoffs["opposite", switch]
+            figures["rise"][row, column] = opposite["gate"] - fall_time(opposite["edge"])
+            for kind in KINDS:
+                figures[kind][row, column], figures[f"other_{kind}"][row, column] = charges[kind, switch]
+    return figures, clock_delay(columns, dvdd, len(ARRAY_SEQUENCE))
+
+
+# ---------------------------------------------------------------- sizes
+def nominal_models(header):
+    """The header with the kit's nominal sections in place of its mismatch sections."""
+    return re.sub(r"(?m)^(\.lib\s+\S+\s+\S+?)_mismatch[ \t]*$", r"\1", header)
+
+
+def size_name(units, copy):
+    return f"S{units}{copy}"
+
+
+def sizes_deck(header, netlist, bias):
+    """Two copies of one cell of each size with their own drivers, outputs at the two ends of the
+    swing and swapped between the copies, on the corner's nominal models."""
+    states = sequence_states(SIZES_SEQUENCE)
+    missing = 2 * (len(netlists.CELLS) - len(SIZES) * len(SIZE_COPIES))
+    clkd, clkdb = (netlists.CLOCK_ROUTE_FF + missing * load for load in CLOCK_LOAD_PER_DRIVER_FF)
+    body = [*supplies(bias), *clock(clkd, clkdb), *data_sources(states), f"VLOW AVDD LOW {FULL_SCALE_DROP:g}"]
+    initial = []
+    for units in SIZES:
+        for copy, (level_p, level_n) in SIZE_COPIES.items():
+            name = size_name(units, copy)
+            cell, drivers = driven_cell(name, units, states)
+            outputs, charges = held_outputs(name, level_p, level_n)
+            body += cell + outputs + unit_source(name, f"SRC_{name}", units)
+            initial += drivers + charges
+    body += initial + [transient_options()]
+    names = [size_name(units, copy) for units in SIZES for copy in SIZE_COPIES]
+    return transient_deck("qsdac handoffs of each size at both ends of the swing", nominal_models(header), netlist,
+                          body, names, SIZES_SEQUENCE, "sizes")
+
+
+def level_steps(charges):
+    """Charge at the high level less that at the low level, per size and kind, mean over switches.
+
+    charges maps (units, copy) to the (kind, switch) charges of handoff_charges. The output a copy
+    ends on is high for its P switches in copy H and for its N switches in copy L.
+    """
+    steps = {}
+    for units in SIZES:
+        steps[units] = {}
+        for kind in KINDS:
+            differences = []
+            for switch in SWITCHES:
+                found = [(kind, switch) in charges[units, copy] for copy in SIZE_COPIES]
+                if not any(found):
+                    continue
+                if not all(found):
+                    raise MeasureError(f"size {units}: a {kind} handoff into {switch} in one copy only")
+                high, low = ("H", "L") if switch[1] == "P" else ("L", "H")
+                differences.append(charges[units, high][kind, switch][0] - charges[units, low][kind, switch][0])
+            if not differences:
+                raise MeasureError(f"size {units}: no {kind} handoff")
+            steps[units][kind] = float(np.mean(differences))
+    return steps
+
+
 def sizes_figures(folder, dvdd):
-    records = {}
-    for run in ("p_high", "p_low"):
-        columns = read_record(folder / f"sizes_{run}.dat", size_vectors())
-        columns["cells"] = [size_name(units) for units in SIZES]
-        check_gates(columns, SIZES_STATES, dvdd, check_times(len(SIZES_STATES)))
-        records[run] = columns
-    offsets = size_offsets(records, dvdd)
-    return offsets, size_charges(records, offsets, dvdd)
+    """Level step per size and kind. Both copies of a size share one offset, the mean of their
+    opposite-side handoffs, so that the level moves their charges and not their step."""
+    check_coverage(SIZES_SEQUENCE, SIZES_HANDOFFS)
+    names = [size_name(units, copy) for units in SIZES for copy in SIZE_COPIES]
+    columns = read_run(folder / "sizes.dat", names, SIZES_SEQUENCE, dvdd)
+    charges = {}
+    for units in SIZES:
+        copies = {copy: cell_handoffs(columns, size_name(units, copy), SIZES_SEQUENCE, dvdd) for copy in SIZE_COPIES}
+        offset = mean_offset(*copies.values())
+        charges |= {(units, copy): handoff_charges(handoffs, offset) for copy, handoffs in copies.items()}
+    return level_steps(charges)
+
+
+def level_tables(middle, steps):
+    """[cell][switch][level] from the middle-level charges of each cell and the level step of its size.
+
+    Level 0 has the output the cell ends on at AVDD and level 1 at AVDD - 0.1 V, so the middle
+    level lies half way between them.
+    """
+    step = np.array([steps[units] for _, units in netlists.CELLS])[:, None]
+    return np.stack([middle + step / 2, middle - step / 2], axis=-1)
 
 
 # ---------------------------------------------------------------- bench
+SOURCES = {
+    "skew_s": "array run: gate crossing of the opposite-side handoff into each switch after the falling edge "
+              "of the clock source, plus the cell's offset, less the mean of all 144",
+    "delay_s": "array run: mean of the same 144 times from CLK at the macro pin",
+    "charge_middle_c": "array run: each cell's own charges with both outputs at AVDD - 0.05 V, [cell][switch]",
+    "charge_same_c": "charge_middle_c plus and minus half the level step of the cell's size, [cell][switch][level]",
+    "charge_opposite_c": "charge_middle_c plus and minus half the level step of the cell's size, [cell][switch][level]",
+    "level_step_c": "sizes run on the corner's nominal models: charge with the output the cell ends on at AVDD "
+                    "and the other at AVDD - 0.1 V less that with the levels swapped, mean over the switches",
+    "offset_s": "array run: entering gate crossing to the centroid of the differential current step, mean of "
+                "the cell's four opposite-side handoffs, [cell]",
+    "c_out_f": "small_signal run",
+    "noise_a2_hz": "small_signal run",
+}
+
+
 def run(folder, header, netlist, dvdd):
     """Runs the three decks in folder, writes dynamics.json there and returns its contents.
 
@@ -536,27 +709,26 @@ def run(folder, header, netlist, dvdd):
     """
     folder = Path(folder)
     iref = spicerun.reference_current()
+    vdd = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header)
+    if not vdd:
+        raise BenchError("the header sets no vdd")
 
     # noise, capacitance and bias
     spicerun.simulate(folder, "small_signal", small_signal_deck(header, netlist, iref), MINUTES["small_signal"])
     bias, c_out, noise = small_signal_figures(folder)
 
-    # charges and offsets per size
+    # level step of each size and kind
     spicerun.simulate(folder, "sizes", sizes_deck(header, netlist, bias), MINUTES["sizes"])
-    offsets, charges = sizes_figures(folder, dvdd)
+    steps = sizes_figures(folder, dvdd)
 
-    # driver timing
-    spicerun.simulate(folder, "array", array_deck(header, netlist, bias), MINUTES["array"])
-    rises, clock = array_times(folder, dvdd)
+    # every cell on the whole circuit's draws
+    prefix = draw_prefix(Path(netlist).read_text(), TOP_NETLIST.read_text())
+    spicerun.simulate(folder, "array", array_deck(header, netlist, bias, draw_stubs(prefix)), MINUTES["array"])
+    figures, clock = array_figures(folder, dvdd)
 
-    # per cell
     names = [name for name, _ in netlists.CELLS]
-    moved = rises + np.array([[offsets[UNITS[name]]] * len(SWITCHES) for name in names])
-    per_cell = {kind: [charges[UNITS[name]][kind].tolist() for name in names]
-                for kind in ("same", "opposite", "other_same", "other_opposite")}
-    vdd = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header)
-    if not vdd:
-        raise BenchError("the header sets no vdd")
+    centroid = figures["rise"] + figures["offset"][:, None]
+    charges = {kind: level_tables(figures[kind], {units: steps[units][kind] for units in SIZES}) for kind in KINDS}
     result = {
         "bench": "dynamics",
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
@@ -564,18 +736,17 @@ def run(folder, header, netlist, dvdd):
         "cells": names,
         "units": [UNITS[name] for name in names],
         "switches": SWITCHES,
-        "skew_s": (moved - moved.mean()).tolist(),
-        "delay_s": float(moved.mean() - clock),
-        "charge_same_c": per_cell["same"],
-        "charge_opposite_c": per_cell["opposite"],
-        "charge_other_same_c": per_cell["other_same"],
-        "charge_other_opposite_c": per_cell["other_opposite"],
+        "skew_s": (centroid - centroid.mean()).tolist(),
+        "delay_s": float(centroid.mean() - clock),
+        "charge_same_c": charges["same"].tolist(),
+        "charge_opposite_c": charges["opposite"].tolist(),
         "level_v": [round(float(vdd[1]) - drop, 9) for drop in LEVEL_DROPS],
-        "charge_source": "per size: one cell of each size with its own two drivers and its own mismatch draws; "
-                         "every cell of a size takes that size's charges",
-        "skew_source": "array run: every driver with the clock buffer, drawing their own mismatch for the "
-                       "sample; offset_s per size from the sizes run",
-        "offset_s": {str(units): offsets[units] for units in SIZES},
+        "charge_middle_c": {kind: figures[kind].tolist() for kind in KINDS},
+        "charge_other_middle_c": {kind: figures[f"other_{kind}"].tolist() for kind in KINDS},
+        "level_step_c": {str(units): steps[units] for units in SIZES},
+        "offset_s": figures["offset"].tolist(),
+        "draws_ahead": sum(sum(draws) for _, draws in prefix),
+        "sources": SOURCES,
         "c_out_f": c_out,
         **noise,
         "noise_basis": "estimate from .noise of the sum and difference of two unary cells on one bias, "
@@ -589,6 +760,7 @@ def summary(result):
     skew = np.array(result["skew_s"])
     pair = np.abs(skew[:, :2].mean(axis=1) - skew[:, 2:].mean(axis=1))
     same, opposite = np.array(result["charge_same_c"]), np.array(result["charge_opposite_c"])
+    middle = {kind: np.array(result["charge_middle_c"][kind])[:netlists.UNARY] for kind in KINDS}
     return {
         "skew_sigma_ps": float(skew.std() * 1e12),
         "skew_range_ps": float(np.ptp(skew) * 1e12),
@@ -598,6 +770,8 @@ def summary(result):
         "charge_same_max_fc": float(same.max() * 1e15),
         "charge_opposite_min_fc": float(opposite.min() * 1e15),
         "charge_opposite_max_fc": float(opposite.max() * 1e15),
+        "unary_same_sigma_fc": float(middle["same"].std() * 1e15),
+        "unary_opposite_sigma_fc": float(middle["opposite"].std() * 1e15),
         "c_out_fixed_ff": result["c_out_f"]["fixed"] * 1e15,
         "c_out_unit_on_af": result["c_out_f"]["per_unit_on"] * 1e18,
         "c_out_unit_off_af": result["c_out_f"]["per_unit_off"] * 1e18,
