@@ -68,8 +68,8 @@ def deck(header, netlist, vdd, dvdd, iref):
         *spicerun.index_table("OUTP", levels[0]),
         *spicerun.index_table("GAP", levels[1]),
         *spicerun.index_table("GBP", levels[2]),
-        "BGATE VBN VBN_BIAS V = pwl(v(INDEX), " + ", ".join(f"{index}, {step:g}" for index, step in enumerate(levels[3]))
-        + ")",
+        "BGATE VBN VBN_BIAS V = pwl(v(INDEX), "
+        + ", ".join(f"{index}, {step:g}" for index, step in enumerate(levels[3])) + ")",
         "",
         "* ---------------------------------------------------------------- cells, gates held",
         "VGAN GAN 0 0",
@@ -107,7 +107,8 @@ def read_points(path, vdd, dvdd):
                  table["v(vbn)"][index] - table["v(vbn_bias)"][index])
         if max(abs(value - wanted) for value, wanted in zip(found, (outp, gap, gbp, step))) > 1e-6:
             raise BenchError(f"{path.name}: point {index} ran OUTP, GAP, GBP and gate step "
-                             f"{' '.join(f'{value:.6g}' for value in found)}, expected {outp:.6g} {gap:g} {gbp:g} {step:g}")
+                             f"{' '.join(f'{value:.6g}' for value in found)}, "
+                             f"expected {outp:.6g} {gap:g} {gbp:g} {step:g}")
     return np.array([table[name] for name in names]).T
 
 

@@ -508,7 +508,8 @@ def integral_span(time, integral, start, end):
     """
     window(time, integral, start, end)
     if not END_MEAN < (end - start) / 2:
-        raise MeasureError(f"a window of {(end - start) * 1e9:.3g} ns holds no mean of {END_MEAN * 1e9:.3g} ns at each end")
+        raise MeasureError(f"a window of {(end - start) * 1e9:.3g} ns holds no mean of {END_MEAN * 1e9:.3g} ns "
+                           "at each end")
     at = np.interp([start, start + END_MEAN, end - END_MEAN, end], time, integral)
     return float(at[3] - at[0]), float(at[1] - at[0]) / END_MEAN, float(at[3] - at[2]) / END_MEAN
 
@@ -525,8 +526,8 @@ def cell_handoffs(columns, name, sequence, dvdd):
     """Records of one cell's measured handoffs, by (kind, entering switch).
 
     Each holds the edge, its window, the entering gate's DVDD/2 crossing, the centroid of the
-    differential current step (opposite-side handoffs only), and the span() of the current into
-    the output the cell ends on and into the other output.
+    differential current step (opposite-side handoffs only), and the integral_span() of the current
+    into the output the cell ends on and into the other output.
     """
     name = name.lower()
     handoffs = {}
@@ -691,12 +692,17 @@ SOURCES = {
               "of the clock source, plus the cell's offset, less the mean of all 144",
     "delay_s": "array run: mean of the same 144 times from CLK at the macro pin",
     "charge_middle_c": "array run: each cell's own charges with both outputs at AVDD - 0.05 V, [cell][switch]",
+    "charge_other_middle_c": "array run: the charge into the other output alone, [cell][switch]",
     "charge_same_c": "charge_middle_c plus and minus half the level step of the cell's size, [cell][switch][level]",
     "charge_opposite_c": "charge_middle_c plus and minus half the level step of the cell's size, [cell][switch][level]",
+    "level_v": "AVDD from the header, and AVDD - 0.1 V",
     "level_step_c": "sizes run on the corner's nominal models: charge with the output the cell ends on at AVDD "
-                    "and the other at AVDD - 0.1 V less that with the levels swapped, mean over the switches",
+                    "and the other at AVDD - 0.1 V less that with the levels swapped, same side into BP and "
+                    "opposite side into AN",
     "offset_s": "array run: entering gate crossing to the centroid of the differential current step, mean of "
                 "the cell's four opposite-side handoffs, [cell]",
+    "draws_ahead": "draws of the kit devices ahead of the clock buffer in the cells' netlist, taken by stubs "
+                   "in the array run",
     "c_out_f": "small_signal run",
     "noise_a2_hz": "small_signal run",
 }

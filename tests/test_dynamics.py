@@ -289,7 +289,8 @@ def test_handoffs_of_a_cell_give_offset_gate_times_and_charges():
     offset = dynamics.mean_offset(handoffs)
     assert offset == pytest.approx(152.5e-12 - 0.07e-15 / (2 * CURRENT) / 4, abs=1e-16)
     for switch, edge in {"AN": 3, "AP": 5, "BN": 6, "BP": 8}.items():
-        assert handoffs["opposite", switch]["gate"] - dynamics.fall_time(edge) == pytest.approx(spec["gate"][edge], abs=1e-16)
+        rise = handoffs["opposite", switch]["gate"] - dynamics.fall_time(edge)
+        assert rise == pytest.approx(spec["gate"][edge], abs=1e-16)
 
     charges = dynamics.handoff_charges(handoffs, offset)
     for switch, edge in {"AN": 3, "AP": 5, "BN": 6, "BP": 8}.items():
@@ -455,8 +456,9 @@ def test_a_netlist_whose_draws_cannot_be_counted_fails(netlist, top, message):
 
 def mismatch_header(seed=5):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    sections = [("cornerMOSlv", "mos_tt_mismatch"), ("cornerMOShv", "mos_tt_mismatch"), ("cornerRES", "res_typ_mismatch"),
-                ("cornerCAP", "cap_typ_mismatch"), ("cornerHBT", "hbt_typ_mismatch"), ("cornerDIO", "dio_tt")]
+    sections = [("cornerMOSlv", "mos_tt_mismatch"), ("cornerMOShv", "mos_tt_mismatch"),
+                ("cornerRES", "res_typ_mismatch"), ("cornerCAP", "cap_typ_mismatch"),
+                ("cornerHBT", "hbt_typ_mismatch"), ("cornerDIO", "dio_tt")]
     lines = [f".lib {models / name}.lib {section}" for name, section in sections]
     return "\n".join(lines + [f".option seed={seed} method=gear", ".temp 27", ".param vdd=1.2", ".param dvdd=1.2"])
 
