@@ -288,7 +288,63 @@ model's SFDR near fs/10 and at Nyquist moved by at most 0.05 dB (72.94 to 72.97 
 dBc in sample 1, 74.35 to 74.33 and 72.05 to 72.09 dBc in sample 2). The tight runs took 8,568 and
 8,560 iterations and 85 CPU-seconds each.
 
-7 Cost
+7 Cell bench
+------------
+
+The cell bench (benches/cells.py) runs ahead of the driver bench in every model run and gives the
+model its static parameters in static.json: every cell's current on each pair, its output
+conductance and the units' gm/ID. The deck holds the macro's bias, trim DAC and array, expanded
+first and in the order of the top level, so that the units take the same mismatch draws as in the
+whole circuit. The cells follow without their drivers. Their gates are held at the rails by
+sources, and each cell reaches output P through a 0 V source of its own, which reads its current.
+The cells' own devices (cascode and switches) therefore draw other values than in the whole
+circuit, where the drivers come between them.
+
+One .dc continuation of an index source solves the five points listed below, each from the
+solution of the one before. The first starts from nodesets on the bias nodes, and pair B comes
+last, since all its switches turn over at once. Output N is held at AVDD throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Pair on
+     - Output P
+     - Unit gates
+     - Gives
+   * - 0
+     - A
+     - AVDD - 0.05 V
+     - VBN
+     - current_a, the reference level v_ref
+   * - 1
+     - A
+     - AVDD - 0.1 V
+     - VBN
+     - conductance, with indices 0 and 2
+   * - 2
+     - A
+     - AVDD
+     - VBN
+     - conductance
+   * - 3
+     - A
+     - AVDD - 0.05 V
+     - VBN - 1 mV
+     - gm/ID
+   * - 4
+     - B
+     - AVDD - 0.05 V
+     - VBN
+     - current_b
+
+The conductance is the slope of a line through the three pair A levels. A source between the
+bias's VBN and the array moves every unit gate by -1 mV, the same as a 1 mV rise of the unit
+sources without body effect, which gives the units' gm/ID. The model turns the VSS grid's source
+voltages into each cell's current error with it. Every row of the table is checked against the
+output, gate and unit gate levels of its index before a current is used.
+
+8 Cost
 ------
 
 The options timed for the budget are listed below, as ngspice iterations and CPU seconds of the
@@ -371,7 +427,10 @@ simulator options.
 
 The whole model run at tt and at the first two CI mismatch samples is given below, from
 tools/cost.py on the runs of commit 0b9720c and of commit ee088b6 (extracted array, schematic
-blocks).
+blocks). The other corners were run without mismatch on commit ee088b6, ss_hot on commit d0b7e28,
+which changes only the descriptions in dynamics.json, and not on commit 0b9720c. The array run
+took 3,178 to 3,347 iterations at every corner and sample, and the cell bench 170 to 884, most at
+fs_cold, where the solver fell back to gmin stepping twice (once at tt).
 
 .. list-table::
    :header-rows: 1
@@ -401,6 +460,21 @@ blocks).
      - 5,557
      -
      - 52.6
+   * - ss_hot
+     -
+     - 5,679
+     -
+     - 52.3
+   * - ff_cold
+     -
+     - 4,664
+     -
+     - 49.8
+   * - fs_cold
+     -
+     - 6,010
+     -
+     - 53.8
 
 The iterations fell by 11 to 15 %, while the CPU time grew by a half to three quarters, since an
 iteration of the array run evaluates 2,530 PSP devices in about 13 ms where one of the old sizes
@@ -408,7 +482,7 @@ run evaluated 430 in about 2 ms. The nine edges of the array run cost about 3,25
 whatever the options above, and the target of about 42 CPU-seconds for a model run at tt is
 missed by 8 to 17 s.
 
-8 Results
+9 Results
 ---------
 
 In both CI mismatch samples that were run, the 31 unary cells now hold 31 different tables of
@@ -466,6 +540,21 @@ commit ee088b6 (extracted array, schematic blocks). INL and DNL did not change.
      - 73.95 dBc
      - -97.81 dBc
      - -91.93 dBc
+   * - ss_hot, d0b7e28
+     - 80.19 dBc
+     - 72.57 dBc
+     - -97.98 dBc
+     - -92.36 dBc
+   * - ff_cold, ee088b6
+     - 83.42 dBc
+     - 76.09 dBc
+     - -98.02 dBc
+     - -92.73 dBc
+   * - fs_cold, ee088b6
+     - 81.86 dBc
+     - 74.56 dBc
+     - -97.82 dBc
+     - -92.02 dBc
 
 The switching charge spur at Nyquist fell from -69.8 and -66.1 dBc to -74.5 dBc in both samples,
 the level of the nominal run, since the old per-size asymmetry acted on all 31 unary cells at
