@@ -39,11 +39,12 @@ these integrals.
 -----------
 
 The clock buffer drives all 72 drivers, with the 120 fF clock wires of the top level. All cells
-take the same Q sources, which move 60 ps after each rising edge of the clock source, so every
+take the same Q sources, which move in 60 ps from the start of each rising clock edge, so every
 measured falling edge follows a rising edge that loads its data. Both outputs of every cell are
-held at AVDD - 0.05 V, half way between the two levels of the model's tables, so the level step
-of the sizes run enters there with no weight. The conducting switch moves as the table shows. Edge 1 is a lead edge and is not measured, and the
-other eight make every (entering switch, kind) pair once.
+held at AVDD - 0.05 V, half way between the two levels of the model's tables, so the level step of
+the sizes run enters there with no weight. The conducting switch moves as the table shows. Edge 1
+is a lead edge and is not measured, and the other eight make every (entering switch, kind) pair
+once.
 
 .. list-table::
    :header-rows: 1
@@ -89,11 +90,10 @@ other eight make every (entering switch, kind) pair once.
      - opposite
      - same
 
-The lead edge is needed. In an array run alone at ss_cold on the working tree before commit
-ee088b6 and in the model run at tt of that commit (nominal models, extracted array), the handoff
-at edge 1 differed from the same handoff at edge 5
-by 0.089 fC in the charge of a 32-unit cell and by 0.32 ps in its gate crossing at ss_cold, and
-by 0.014 fC at tt.
+The lead edge is needed. In an array run alone at ss_cold on the working tree before commit ee088b6
+and in the model run at tt of that commit (nominal models, extracted array), the handoff at edge 1
+differed from the same handoff at edge 5 by 0.089 fC in the charge of a 32-unit cell and by 0.32 ps
+in its gate crossing at ss_cold, and by 0.014 fC at tt.
 
 3 Mismatch draws
 ----------------
@@ -245,10 +245,10 @@ the old sizes run's charges moved at reltol_scale 0.1. With the means, the charg
 0.0025 fC of the reltol 1e-4 run, and means over 0.25 ns and over 1 ns give the same value within
 0.0015 fC.
 
-At reltol 1e-3 the default chgtol of 1e-14 C, more than the charge of most nodes, sets the time
-step of the small nodes. chgtol 1e-15 brought the gate crossings within 0.22 ps of the reltol 1e-4
-run, against 3.3 to 4.4 ps with the default, for 32 % more iterations. It is not used, since the
-run is already over its CPU target.
+The time step holds the error of each charge to reltol times the larger of the charge and chgtol,
+and the default chgtol of 1e-14 C exceeds the charge of most nodes of the drivers. chgtol 1e-15
+brought the gate crossings within 0.22 ps of the reltol 1e-4 run, against 3.3 to 4.4 ps with the
+default, for 32 % more iterations. It is not used, since the run is already over its CPU target.
 
 The bench was run at tt at the first two CI mismatch samples with reltol_scale 0.1 (commit
 ee088b6, extracted array) beside the same runs at reltol_scale 1. Each cell's P-N difference is
@@ -556,8 +556,10 @@ commit ee088b6 (extracted array, schematic blocks). INL and DNL did not change.
      - -97.82 dBc
      - -92.02 dBc
 
-The switching charge spur at Nyquist fell from -69.8 and -66.1 dBc to -74.5 dBc in both samples,
-the level of the nominal run, since the old per-size asymmetry acted on all 31 unary cells at
-once. The pair A/B difference spur near fs/10 rose in sample 2 from -95.9 to -84.0 dBc, because
-each cell now has its own pair A against pair B charges and skews, which the old bench did not
-measure.
+At tt without mismatch the image figures are those of the codes themselves (-98.95 and -92.95 dBc
+for ideal cells), and the error image of all mechanisms together fell from -113.6 and -96.4 dBc to
+-116.6 and -119.0 dBc. The switching charge spur at Nyquist fell from -69.8 and -66.1 dBc to -74.5
+dBc in both samples, the level of the nominal run, since the old per-size asymmetry acted on all 31
+unary cells at once. The pair A/B difference spur near fs/10 rose in sample 2 from -95.9 to -84.0
+dBc, because each cell now has its own pair A against pair B charges and skews, which the old bench
+did not measure.
