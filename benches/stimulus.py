@@ -14,11 +14,13 @@ FIRST_RISE_NS = 2.0
 EDGE_NS = 0.1
 
 # ---------------------------------------------------------------- sequences
-# Codes 0 and 1023 twice each put every cell on both sides of both pairs. Codes 1 to 16 then run
-# each binary cell alone, which the end codes cannot tell apart. The unary cells weigh the same, so
-# only the count of cells on can be seen: 32 turns on the first alone out of the binary carry and
-# 512 half of them. The decoder's own testbench checks every code's thermometer in logic.
-FUNCTION = [0, 0, 1023, 1023, 1, 2, 4, 8, 16, 32, 512]
+# Codes 0 and 1023 twice each put every cell on both sides of both pairs. Codes 25, 10 and 20 then
+# turn on each binary cell in a pattern of its own (L0 in 25, L1 in 10, L2 in 20, L3 in 25 and 10,
+# L4 in 25 and 20), so a binary cell that is missing, off by half an LSB or wired in another's place
+# moves a settled level, which the end codes cannot show. The unary cells weigh the same, so only
+# the count of cells on can be seen: 32 turns on the first alone out of the binary carry and 512
+# half of them. The decoder's own testbench checks every code's thermometer in logic.
+FUNCTION = [0, 0, 1023, 1023, 25, 10, 20, 32, 512]
 
 # 511, 512, 513 played twice puts a carry and a plain 1-LSB step on each pair, since the two
 # 512s lie three samples apart. The last 513 adds a same-code handoff. The first carry comes on

@@ -59,12 +59,34 @@ def test_function_ideal_has_no_errors():
 def test_function_counts_a_level_off_by_more_than_half_an_lsb():
     codes = list(stimulus.FUNCTION)
     time, signal = staircase(codes)
-    index = codes.index(8)
+    index = codes.index(10)
     late = (time > stimulus.output_edge(index) + 1) & (time < stimulus.output_edge(index + 1))
     signal[late] += 0.6 * LSB
     assert levels.function_figures(time, signal)["code_errors"] == 1
     signal[late] -= 0.2 * LSB
     assert levels.function_figures(time, signal)["code_errors"] == 0
+
+
+def binary_levels(codes, weights):
+    """Codes as levels of a DAC whose binary cells weigh weights (LSB) and whose unary part is ideal."""
+    return [code // 32 * 32 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in codes]
+
+
+@pytest.mark.parametrize("first, second", [(i, j) for i in range(5) for j in range(i + 1, 5)])
+def test_function_catches_two_binary_cells_wired_in_each_others_place(first, second):
+    weights = [1, 2, 4, 8, 16]
+    weights[first], weights[second] = weights[second], weights[first]
+    time, signal = staircase(binary_levels(stimulus.FUNCTION, weights))
+    assert levels.function_figures(time, signal, stimulus.FUNCTION)["code_errors"] >= 1
+
+
+@pytest.mark.parametrize("cell", range(5))
+@pytest.mark.parametrize("error", [-1.0, 0.6])
+def test_function_catches_one_binary_cell_off(cell, error):
+    weights = [1.0, 2.0, 4.0, 8.0, 16.0]
+    weights[cell] += error
+    time, signal = staircase(binary_levels(stimulus.FUNCTION, weights))
+    assert levels.function_figures(time, signal, stimulus.FUNCTION)["code_errors"] >= 1
 
 
 def test_function_refuses_a_swapped_output():
