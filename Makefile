@@ -9,7 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists netlists-check gradients tables sim test check pending plots tight tight-sine sine-single crossings trim-iref layout layout-plot clean \
-        model-yield model-codes model-frequency model-samples model-compare decap supply cost
+        model-yield model-codes model-frequency model-samples model-compare decap supply cost \
+        model-compare-sample model-compare-sample-table
 
 all: deps netlists-check rtl layout
 
@@ -172,6 +173,43 @@ model-compare:
 	    $(SIGNOFF) sim signoff/qsdac.toml model --corner $$corner --samples 0 --out $(RUN)/nominal/$$corner || exit 1; \
 	done
 	$(PYTHON) model/compare.py $(RUN) --nominal $(RUN)/nominal
+
+# The model's dynamic error against the tone played with the draws of CI sample SAMPLE, near
+# fs/10 at tt and fs_cold and near Nyquist at fs_cold, each beside dac_static and the model bench
+# of the same corner and sample. Each corner is a target of its own, so that both can run side by
+# side (make -j2). SAMPLE_JOBS benches run at once within a corner, or SAMPLE_JOBS_<corner> in
+# one corner, and each tone's segments QSDAC_SEGMENT_WORKERS at a time. The table reads the model
+# runs under SAMPLE_MODEL_RUNS, by default those made here.
+SAMPLE            ?= 8
+SAMPLE_JOBS       ?= 1
+SAMPLE_CORNERS    := tt fs_cold
+SAMPLE_RUNS       := build/model-compare-sample
+SAMPLE_MODEL_RUNS ?= $(SAMPLE_RUNS)
+SAMPLE_CELLS      := 'cell = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf", "decap"]'
+SAMPLE_BENCHES_tt      := sample_static sample_model sample_sine
+SAMPLE_BENCHES_fs_cold := sample_static sample_model sample_sine sample_nyquist
+
+.PHONY: $(addprefix model-compare-sample-,$(SAMPLE_CORNERS))
+
+build/model-compare-sample.toml: Makefile
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/qsdac.toml"' 'name = "qsdac"' \
+	  '[[bench]]' 'name = "sample_static"' 'command = "python3 benches/sampled.py static $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 30' \
+	  '[[bench]]' 'name = "sample_model"' 'command = "python3 benches/sampled.py model $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 15' \
+	  '[[bench]]' 'name = "sample_sine"' 'command = "python3 benches/sampled.py sine $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 300' \
+	  '[[bench]]' 'name = "sample_nyquist"' 'command = "python3 benches/sampled.py nyquist $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 300' \
+	  > $@
+
+$(addprefix model-compare-sample-,$(SAMPLE_CORNERS)): model-compare-sample-%: all build/model-compare-sample.toml
+	$(SIGNOFF) sim build/model-compare-sample.toml $(SAMPLE_BENCHES_$*) --corner $* -j $(or $(SAMPLE_JOBS_$*),$(SAMPLE_JOBS)) --out $(SAMPLE_RUNS)/$*
+
+model-compare-sample-table:
+	$(PYTHON) model/sample_compare.py --out $(SAMPLE_RUNS)/sample_compare.txt \
+	  $(foreach corner,$(SAMPLE_CORNERS),--tone $(SAMPLE_RUNS)/$(corner)/spec/sample_sine/$(corner) $(SAMPLE_RUNS)/$(corner)/spec/sample_static/$(corner) $(SAMPLE_MODEL_RUNS)/$(corner)/spec/sample_model/$(corner)) \
+	  --tone $(SAMPLE_RUNS)/fs_cold/spec/sample_nyquist/fs_cold $(SAMPLE_RUNS)/fs_cold/spec/sample_static/fs_cold $(SAMPLE_MODEL_RUNS)/fs_cold/spec/sample_model/fs_cold
+
+model-compare-sample: $(addprefix model-compare-sample-,$(SAMPLE_CORNERS))
+	$(MAKE) --no-print-directory model-compare-sample-table
 
 # Cell currents of 100 transistor mismatch samples at tt (the cell bench alone), then the INL,
 # DNL and static SFDR of each through the model.

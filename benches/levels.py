@@ -218,9 +218,9 @@ def joined_record(parts, count):
     return record
 
 
-def sine_figures(parts, vdd, dvdd, codes=None):
+def sine_figures(parts, vdd, dvdd, codes=None, cycles=stimulus.SINE_CYCLES):
     """Figures of the tone from parts (first sample, time, columns), each a record whose first
-    period is a lead-in sample and whose tone samples follow."""
+    period is a lead-in sample and whose tone samples follow. The tone must lie in bin cycles."""
     codes = stimulus.sine() if codes is None else codes
     pieces, energy, duration = [], 0.0, 0.0
     for first, time, columns in parts:
@@ -229,8 +229,8 @@ def sine_figures(parts, vdd, dvdd, codes=None):
         energy, duration = energy + part_energy, duration + part_duration
     record = joined_record(pieces, len(codes))
     result = measure.sfdr_dbc(record)
-    if result.fundamental_bin != stimulus.SINE_CYCLES:
-        raise measure.MeasureError(f"the tone sits in bin {result.fundamental_bin}, not {stimulus.SINE_CYCLES}")
+    if result.fundamental_bin != cycles:
+        raise measure.MeasureError(f"the tone sits in bin {result.fundamental_bin}, not {cycles}")
     error = measure.error_spurs(record, codes)
     return {
         "sfdr_dbc": result.dbc,

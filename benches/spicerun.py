@@ -95,6 +95,22 @@ def command(name, bench, errors=()):
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
 
 
+def sample_header(header, sample):
+    """The corner's header turned into that of one CI mismatch sample.
+
+    signoff runs samples only two or more at a time, so a bench of one sample runs without samples
+    and sets the kit's mismatch sections and the sample's seed itself, as signoff's header of that
+    sample does.
+    """
+    sections = r"(?m)^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib \w+?)(_mismatch)?$"
+    if len(re.findall(sections, header)) != 5:
+        raise BenchError("the header does not load the five kit sections that have mismatch")
+    if len(re.findall(r"(?m)^\.option seed=\d+\b", header)) != 1:
+        raise BenchError("the header does not set the seed exactly once")
+    header = re.sub(sections, r"\1_mismatch", header)
+    return re.sub(r"(?m)^\.option seed=\d+\b", f".option seed={sample}", header)
+
+
 def reference_current():
     """IREF of the bench sink, 100 uA unless a run sets the parameter iref (signoff sim --at iref=112u)."""
     return os.environ.get("SIGNOFF_IREF", "100u")

@@ -35,8 +35,8 @@ SINE_SAMPLES = 64
 SINE_CYCLES = 7
 
 
-def sine():
-    return [int(code) for code in measure.ideal_codes(SINE_SAMPLES, SINE_CYCLES)]
+def sine(cycles=SINE_CYCLES):
+    return [int(code) for code in measure.ideal_codes(SINE_SAMPLES, cycles)]
 
 
 def sine_sequence():
@@ -53,8 +53,8 @@ def sine_sequence():
 SINE_SEGMENTS = [(0, 16), (16, 16), (32, 16), (48, 16)]
 
 
-def segment_sequence(first, count):
-    codes = sine()
+def segment_sequence(first, count, codes=None):
+    codes = sine() if codes is None else list(codes)
     if first % 2 or count < 1 or not 0 <= first < first + count <= len(codes):
         raise ValueError(f"segment ({first}, {count}) must start at an even sample inside the tone")
     return [codes[first - 1]] + codes[first:first + count]

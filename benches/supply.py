@@ -38,21 +38,6 @@ PINS = ("avdd", "dvdd", "vss")
 
 
 # ---------------------------------------------------------------- decks
-def sample_header(header, sample=SAMPLE):
-    """The corner's header turned into that of one mismatch sample.
-
-    signoff runs samples only two or more at a time, so the bench runs without samples and sets
-    the kit's mismatch sections and the sample's seed itself, as signoff's header of that sample does.
-    """
-    sections = r"(?m)^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib \w+?)(_mismatch)?$"
-    if len(re.findall(sections, header)) != 5:
-        raise spicerun.BenchError("the header does not load the five kit sections that have mismatch")
-    if len(re.findall(r"(?m)^\.option seed=\d+\b", header)) != 1:
-        raise spicerun.BenchError("the header does not set the seed exactly once")
-    header = re.sub(sections, r"\1_mismatch", header)
-    return re.sub(r"(?m)^\.option seed=\d+\b", f".option seed={sample}", header)
-
-
 def control_lines(path=HERE / "dac_sine.sp"):
     block = re.search(r"(?ms)^\.control\n(.*?)^\.endc", path.read_text())
     if not block or "run" not in block[1].split():
@@ -207,7 +192,7 @@ def figures(folder, vdd, dvdd):
 
 
 def bench(folder, header, netlist, vdd, dvdd):
-    header = sample_header(header)
+    header = spicerun.sample_header(header, SAMPLE)
     nodesets = board_nodesets(spicerun.seed_nodesets(folder, header, netlist, 16, spicerun.reference_current()))
     runs = {"network": {"fixture.inc": network_fixture()}, "ideal": None}
     for name in runs:

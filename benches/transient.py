@@ -79,27 +79,28 @@ def minutes(name):
 
 
 # ---------------------------------------------------------------- sine segments
-def run_segment(folder, index, first, count, header, netlist, nodesets, replaced=None, limit=None):
+def run_segment(folder, index, first, count, header, netlist, nodesets, replaced=None, limit=None, tone=None):
     segment = folder / f"segment{index}"
     segment.mkdir(exist_ok=True)
     link_decoder(segment)
-    codes = stimulus.segment_sequence(first, count)
+    codes = stimulus.segment_sequence(first, count, tone)
     replaced = {**(replaced or {}), "stimulus_sine.inc": stimulus.include("sine", codes)}
     text = deck("sine", header, netlist, nodesets, replaced)
     spicerun.simulate(segment, "dac_sine", text, limit or minutes("sine"))
     return segment
 
 
-def run_segments(folder, header, netlist, nodesets, replaced=None, workers=None, limit=None):
+def run_segments(folder, header, netlist, nodesets, replaced=None, workers=None, limit=None, tone=None):
     """Every segment side by side, by default as many at once as the machine has cores.
 
-    replaced maps includes of the deck to the text that stands in their place (see deck()), and
-    limit is a time-out in minutes for each segment in place of that of dac_sine.
+    replaced maps includes of the deck to the text that stands in their place (see deck()), limit
+    is a time-out in minutes for each segment in place of that of dac_sine, and tone the codes of
+    the tone in place of those of dac_sine.
     """
     stimulus.check_segments(stimulus.SINE_SEGMENTS)
     workers = max(1, min(len(stimulus.SINE_SEGMENTS), workers or os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = [pool.submit(run_segment, folder, index, first, count, header, netlist, nodesets, replaced, limit)
+        runs = [pool.submit(run_segment, folder, index, first, count, header, netlist, nodesets, replaced, limit, tone)
                 for index, (first, count) in enumerate(stimulus.SINE_SEGMENTS)]
         failures = [run.exception() for run in runs if run.exception()]
     if failures:
@@ -117,14 +118,20 @@ def segment_workers():
     return int(value)
 
 
+def play_sine(folder, header, netlist, nodesets, vdd, dvdd, cycles=stimulus.SINE_CYCLES, limit=None):
+    """The tone of cycles in the 64 samples of dac_sine, played in its segments, and its figures."""
+    codes = stimulus.sine(cycles)
+    run_segments(folder, header, netlist, nodesets, workers=segment_workers(), limit=limit, tone=codes)
+    return levels.sine_figures(levels.run_parts(folder), vdd, dvdd, codes, cycles)
+
+
 # ---------------------------------------------------------------- benches
 def run(name):
     folder, header, netlist, dvdd = spicerun.environment()
     nodesets = spicerun.seed_nodesets(folder, header, netlist, 16, "100u")
     vdd = float(os.environ["SIGNOFF_VDD"])
     if name == "sine":
-        parts = levels.run_parts(run_segments(folder, header, netlist, nodesets, workers=segment_workers()))
-        return levels.sine_figures(parts, vdd, dvdd)
+        return play_sine(folder, header, netlist, nodesets, vdd, dvdd)
     bench = "sine" if name == "sine-single" else name
     link_decoder(folder)
     spicerun.simulate(folder, f"dac_{bench}", deck(bench, header, netlist, nodesets), minutes(name))

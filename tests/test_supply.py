@@ -22,20 +22,20 @@ HEADER = (ROOT / "tests" / "fixtures" / "header_tt.spice").read_text()
 
 # ---------------------------------------------------------------- sample header
 def test_sample_header_loads_mismatch_sections_and_the_seed():
-    header = supply.sample_header(HEADER, 8)
+    header = spicerun.sample_header(HEADER, 8)
     for section in ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch"):
         assert section in header
     assert len(re.findall(r"(?m)^\.lib \S+ mos_tt_mismatch$", header)) == 2
     assert "dio_tt\n" in header
     assert re.search(r"(?m)^\.option seed=8 method=gear$", header)
-    assert supply.sample_header(header, 8) == header
+    assert spicerun.sample_header(header, 8) == header
 
 
 def test_sample_header_refuses_a_header_without_its_sections():
     with pytest.raises(spicerun.BenchError):
-        supply.sample_header(HEADER.replace("cornerHBT.lib hbt_typ\n", "\n"))
+        spicerun.sample_header(HEADER.replace("cornerHBT.lib hbt_typ\n", "\n"), supply.SAMPLE)
     with pytest.raises(spicerun.BenchError):
-        supply.sample_header(HEADER.replace(".option seed=1", ".option"))
+        spicerun.sample_header(HEADER.replace(".option seed=1", ".option"), supply.SAMPLE)
 
 
 # ---------------------------------------------------------------- network fixture
