@@ -200,6 +200,24 @@ def error_spurs(samples, codes):
                       _dbc(spectrum[image], carrier[fundamental]), image)
 
 
+def error_spectrum(error, tone):
+    """Amplitude of an error record in every bin from DC to Nyquist, in dBc of the tone's
+    fundamental, and the bin of that fundamental."""
+    error = np.asarray(error, dtype=float)
+    tone = np.asarray(tone, dtype=float)
+    if error.ndim != 1 or error.shape != tone.shape or error.size < 8:
+        raise MeasureError("an error spectrum needs an error and a tone record of one equal length, at least 8")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(tone))):
+        raise MeasureError("an error spectrum record holds nan or inf")
+    carrier = amplitudes(tone)
+    carrier[0] = 0.0
+    fundamental = int(np.argmax(carrier))
+    if carrier[fundamental] == 0.0:
+        raise MeasureError("the tone record of an error spectrum has no signal above DC")
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(amplitudes(error) / carrier[fundamental]), fundamental
+
+
 def ideal_codes(n=64, cycles=7, bits=BITS, phase=IDEAL_PHASE):
     """Ideal codes of a 0 dBFS coherent sine, rounded half up, mid-scale (2^bits - 1) / 2."""
     if n < 2 or cycles < 1 or bits < 1:

@@ -133,14 +133,7 @@ def difference_spectrum(network, ideal):
     network, ideal = np.asarray(network, dtype=float), np.asarray(ideal, dtype=float)
     if network.shape != ideal.shape or network.ndim != 1 or network.size < 8:
         raise measure.MeasureError("the two records must be one-dimensional and of one length, at least 8")
-    carrier = measure.amplitudes(ideal)
-    carrier[0] = 0.0
-    fundamental = int(np.argmax(carrier))
-    if carrier[fundamental] == 0.0:
-        raise measure.MeasureError("the ideal record has no tone")
-    spectrum = measure.amplitudes(network - ideal)
-    with np.errstate(divide="ignore"):
-        return 20 * np.log10(spectrum / carrier[fundamental]), fundamental
+    return measure.error_spectrum(network - ideal, ideal)
 
 
 def difference_figures(network, ideal):
