@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists netlists-check gradients tables sim test check pending plots tight tight-sine sine-single crossings trim-iref layout layout-plot clean \
         model-yield model-codes model-frequency model-samples model-compare decap supply cost \
-        model-compare-sample model-compare-sample-table
+        model-compare-sample model-compare-sample-table model-compare-sample-pairs
 
 all: deps netlists-check rtl layout
 
@@ -183,6 +183,8 @@ model-compare:
 SAMPLE            ?= 8
 SAMPLE_JOBS       ?= 1
 SAMPLE_CORNERS    := tt fs_cold
+space             := $() $()
+comma             := ,
 SAMPLE_RUNS       := build/model-compare-sample
 SAMPLE_MODEL_RUNS ?= $(SAMPLE_RUNS)
 SAMPLE_CELLS      := 'cell = ["bias", "trim_dac", "cs_array", "dac_cell", "driver", "clkbuf", "decap"]'
@@ -195,6 +197,7 @@ build/model-compare-sample.toml: Makefile
 	@mkdir -p build
 	printf '%s\n' 'include = "signoff/qsdac.toml"' 'name = "qsdac"' \
 	  '[[bench]]' 'name = "sample_static"' 'command = "python3 benches/sampled.py static $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 30' \
+	  '[[bench]]' 'name = "sample_pairs"' 'command = "python3 benches/sampled.py pairs $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 30' \
 	  '[[bench]]' 'name = "sample_model"' 'command = "python3 benches/sampled.py model $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 15' \
 	  '[[bench]]' 'name = "sample_sine"' 'command = "python3 benches/sampled.py sine $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 300' \
 	  '[[bench]]' 'name = "sample_nyquist"' 'command = "python3 benches/sampled.py nyquist $(SAMPLE)"' $(SAMPLE_CELLS) 'minutes = 300' \
@@ -210,6 +213,11 @@ model-compare-sample-table:
 
 model-compare-sample: $(addprefix model-compare-sample-,$(SAMPLE_CORNERS))
 	$(MAKE) --no-print-directory model-compare-sample-table
+
+# Pair B's static levels against pair A's at codes 0 and 1023, same corners and sample.
+model-compare-sample-pairs: all build/model-compare-sample.toml
+	$(SIGNOFF) sim build/model-compare-sample.toml sample_pairs --corner $(subst $(space),$(comma),$(SAMPLE_CORNERS)) \
+	  -j $(SAMPLE_JOBS) --out build/model-compare-sample-pairs
 
 # Cell currents of 100 transistor mismatch samples at tt (the cell bench alone), then the INL,
 # DNL and static SFDR of each through the model.

@@ -40,7 +40,7 @@ def tone_bench(cycles):
 
 
 def main(arguments):
-    names = ["static", "model", *TONES]
+    names = ["static", "pairs", "model", *TONES]
     if len(arguments) != 2 or arguments[0] not in names or not arguments[1].isdigit() or int(arguments[1]) < 1:
         raise SystemExit(f"usage: sampled.py {'|'.join(names)} SAMPLE")
     name, sample = arguments[0], int(arguments[1])
@@ -49,8 +49,8 @@ def main(arguments):
     except spicerun.BenchError as error:
         raise SystemExit(f"error: {name}: {error}")
 
-    if name == "static":
-        oplevels.main(["static"])
+    if name in ("static", "pairs"):
+        oplevels.main([name])
     elif name == "model":
         model_bench.main()
     else:

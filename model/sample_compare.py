@@ -27,11 +27,13 @@ TOLERANCE_DB = compare.TOLERANCE["spur_db"]
 OTHER_BINS = 3
 MISMATCH_SECTIONS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
 SOURCE = "extracted array"
+SPLIT_CONDITION = 10.0
 
 
 @dataclasses.dataclass
 class Side:
     record: np.ndarray
+    held: np.ndarray
     error: np.ndarray
     dbc: np.ndarray
 
@@ -68,6 +70,44 @@ def tone_bins(cycles, size):
         raise measure.MeasureError(f"HD2, HD3 and the image of {cycles} cycles in {size} samples share a bin "
                                    f"with each other, with DC or with the tone: {bins}")
     return bins
+
+
+def pair_basis(held):
+    """Offset, level and step of the held levels, each common and alternating with the pair, and
+    the condition number of the basis with its columns scaled to one length."""
+    held = np.asarray(held, dtype=float)
+    if held.ndim != 1 or held.size < 8 or held.size % 2 or not np.all(np.isfinite(held)):
+        raise measure.MeasureError("a pair split needs finite held levels of an even length, at least 8")
+    step = held - np.roll(held, 1)
+    sign = (-1.0) ** np.arange(held.size)
+    basis = np.vstack([np.ones(held.size), held, step, sign, sign * held, sign * step]).T
+    lengths = np.linalg.norm(basis, axis=0)
+    if not np.all(lengths > 0):
+        return basis, np.inf
+    return basis, float(np.linalg.cond(basis / lengths))
+
+
+def pair_terms(error, held):
+    """Least-squares split of a dynamic error into an offset, a gain on the held level and a delay
+    of its step, each common to both pairs and alternating with the pair (A on even samples).
+
+    Returns the common delay, pair B's gain less pair A's, the time by which pair B's steps lag
+    pair A's, and the rms of what neither part holds. Near Nyquist each step is nearly twice the
+    level, so the split is refused where the scaled basis has a condition number over SPLIT_CONDITION.
+    """
+    error = np.asarray(error, dtype=float)
+    basis, condition = pair_basis(held)
+    if error.shape != (basis.shape[0],) or not np.all(np.isfinite(error)):
+        raise measure.MeasureError("a pair split needs a finite error as long as its held levels")
+    if condition > SPLIT_CONDITION:
+        raise measure.MeasureError(f"the held levels separate level and step only with a condition number "
+                                   f"of {condition:.3g}, over {SPLIT_CONDITION}")
+    coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    rest = error - basis @ coefficients
+    return {"delay_ps": -coefficients[2] * dac.PERIOD * 1e12,
+            "pair_gain_ppm": -2 * coefficients[4] * 1e6,
+            "pair_late_ps": 2 * coefficients[5] * dac.PERIOD * 1e12,
+            "rest_lsb": float(np.sqrt(np.mean(rest ** 2)) / levels.NOMINAL_LSB_A)}
 
 
 def largest_other(dbc, excluded, count=OTHER_BINS):
@@ -145,7 +185,7 @@ def tone_codes(folder):
 
 
 def transistor_side(tone_folder, static_folder):
-    """The tone's period means, their error against the superposed static levels of the same codes,
+    """The tone's period means, the superposed static levels of the same codes, the difference,
     the codes, and the draw that both runs share."""
     tone_folder, static_folder = Path(tone_folder), Path(static_folder)
     codes = tone_codes(tone_folder)
@@ -154,16 +194,16 @@ def transistor_side(tone_folder, static_folder):
     if static_draw != draw:
         raise measure.MeasureError(f"the tone ran with draw {draw}, the static levels with {static_draw}")
     record = levels.tone_record(levels.run_parts(tone_folder), codes)
-    built = compare.superposed(compare.static_table(static_folder))
-    return record, record - built[codes], codes, draw
+    held = compare.superposed(compare.static_table(static_folder))[codes]
+    return record, held, record - held, codes, draw
 
 
 # ---------------------------------------------------------------- model
 def model_error(static, dynamic, codes):
-    """The model's period means and their edge and delay terms."""
+    """The model's period means, its held levels and the edge and delay terms between them."""
     means = dac.period_means(static, dynamic, codes)
     held = dac.period_charges(static, dynamic, codes).held / dac.PERIOD
-    return means, means - held
+    return means, held, means - held
 
 
 def model_side(folder, codes):
@@ -182,24 +222,24 @@ def pair_difference(static, codes):
 
 
 # ---------------------------------------------------------------- comparison
-def spectrum(record, error, cycles, what):
+def side(record, held, error, cycles, what):
     dbc, fundamental = measure.error_spectrum(error, record)
     if fundamental != cycles:
         raise measure.MeasureError(f"the {what} tone sits in bin {fundamental}, not in bin {cycles} of its codes")
-    return Side(record, error, dbc)
+    return Side(record, held, error, dbc)
 
 
 def compare_tone(tone_folder, static_folder, model_folder):
-    record, error, codes, draw = transistor_side(tone_folder, static_folder)
+    record, held, error, codes, draw = transistor_side(tone_folder, static_folder)
     parameters = model_draw(model_folder)
     if parameters != draw:
         raise measure.MeasureError(f"{model_folder} holds the parameters of corner {parameters[0]} seed "
                                    f"{parameters[1]}, the tone ran at corner {draw[0]} seed {draw[1]}")
     cycles = measure.sfdr_dbc(np.asarray(codes, dtype=float)).fundamental_bin
     bins = tone_bins(cycles, len(codes))
-    means, model_error, static = model_side(model_folder, codes)
-    transistors = spectrum(record, error, cycles, "transistor")
-    model = spectrum(means, model_error, cycles, "model")
+    means, model_held, model_error, static = model_side(model_folder, codes)
+    transistors = side(record, held, error, cycles, "transistor")
+    model = side(means, model_held, model_error, cycles, "model")
     pair_dbc, _ = measure.error_spectrum(pair_difference(static, codes), means)
     label = f"{draw[0]} sample {draw[1]}, {cycles} cycles"
     return Tone(label, cycles, bins, codes, transistors, model, float(pair_dbc[bins["image"]]))
@@ -234,6 +274,17 @@ def report(tones):
             lines.append(f"{tone.label:<30}{name:<13}{found}")
     lines += ["", "pair-B static levels of the model less pair A's at the image, left in the transistor error (dBc)"]
     lines += [f"{tone.label:<30}{tone.pair_image_dbc:7.1f}" for tone in tones]
+    lines += ["", "dynamic error split into terms common to both pairs and alternating with the pair",
+              f"{'tone':<30}{'':<13}{'delay ps':>10}{'B-A gain ppm':>14}{'B late ps':>11}{'rest LSB':>10}"]
+    for tone in tones:
+        _, condition = pair_basis(tone.transistors.held)
+        if condition > SPLIT_CONDITION:
+            lines.append(f"{tone.label:<30}not split, level and step lie too close (condition {condition:.0f})")
+            continue
+        for name, part in (("transistors", tone.transistors), ("model", tone.model)):
+            terms = pair_terms(part.error, part.held)
+            lines.append(f"{tone.label:<30}{name:<13}{terms['delay_ps']:>10.1f}{terms['pair_gain_ppm']:>14.1f}"
+                         f"{terms['pair_late_ps']:>11.2f}{terms['rest_lsb']:>10.4f}")
     lines += ["", "transistor tones (dBc, bin): the record, then its dynamic error",
               f"{'tone':<30}{'sfdr':>7}{'bin':>5}{'error spur':>12}{'bin':>5}{'image':>8}"
               f"{'dynamic spur':>14}{'bin':>5}" + "".join(f"{order:>8}" for order in ORDERS)]

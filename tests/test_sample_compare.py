@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import dac  # noqa: E402
+import levels  # noqa: E402
 import measure  # noqa: E402
 import params  # noqa: E402
 import sample_compare  # noqa: E402
@@ -159,20 +160,56 @@ def test_an_error_spectrum_of_a_garbled_record_is_refused(error, tone):
         measure.error_spectrum(error, tone)
 
 
+# ---------------------------------------------------------------- pair split
+@pytest.mark.parametrize("cycles", [7, 3])
+@pytest.mark.parametrize("gain, late", [(-300e-6, 2e-12), (150e-6, -1e-12)])
+def test_the_pair_split_recovers_a_known_pair_gain_and_lateness(cycles, gain, late):
+    held = np.array([static_level(code) for code in stimulus.sine(cycles)])
+    step = held - np.roll(held, 1)
+    pair_b = np.arange(SAMPLES) % 2 == 1
+    error = 1e-7 - step * 500e-12 / dac.PERIOD + np.where(pair_b, gain * held - step * late / dac.PERIOD, 0.0)
+    terms = sample_compare.pair_terms(error, held)
+    assert terms["pair_gain_ppm"] == pytest.approx(gain * 1e6, rel=1e-6)
+    assert terms["pair_late_ps"] == pytest.approx(late * 1e12, rel=1e-6)
+    assert terms["delay_ps"] == pytest.approx(500 + late * 1e12 / 2, rel=1e-6)
+    assert terms["rest_lsb"] < 1e-9
+
+
+def test_the_pair_split_leaves_a_harmonic_in_its_rest():
+    held = np.array([static_level(code) for code in stimulus.sine()])
+    error = spurs(7, hd3=1e-3)
+    rest = sample_compare.pair_terms(error, held)["rest_lsb"]
+    assert rest == pytest.approx(np.sqrt(np.mean(error ** 2)) / levels.NOMINAL_LSB_A, rel=0.05)
+
+
+def test_the_pair_split_of_the_nyquist_tone_is_refused():
+    held = np.array([static_level(code) for code in stimulus.sine(31)])
+    with pytest.raises(measure.MeasureError, match="condition"):
+        sample_compare.pair_terms(np.zeros(SAMPLES), held)
+
+
+@pytest.mark.parametrize("error, held", [(np.zeros(63), np.arange(63.0)), (np.zeros(64), np.ones(64)),
+                                         (np.zeros(62), np.array(stimulus.sine(), dtype=float))])
+def test_a_pair_split_of_an_odd_flat_or_short_record_is_refused(error, held):
+    with pytest.raises(measure.MeasureError):
+        sample_compare.pair_terms(error, held)
+
+
 # ---------------------------------------------------------------- model side
 def test_the_model_error_of_a_delay_is_the_step_times_the_delay():
     codes = stimulus.sine()
-    means, error = sample_compare.model_error(matched(), quiet(), codes)
+    means, held, error = sample_compare.model_error(matched(), quiet(), codes)
     current = (2 * np.array(codes) - 1023) * UNIT
     late = (300e-12 + 25e-12) / dac.PERIOD
     assert error == pytest.approx(-(current - np.roll(current, 1)) * late, rel=1e-9, abs=1e-15)
+    assert held == pytest.approx(current, rel=1e-12)
     assert means - error == pytest.approx(current, rel=1e-12)
 
 
 def test_a_late_pair_a_gives_the_image_of_the_formula(tmp_path):
     """The pad's 25 ps move every step as well, whose quantisation spurs shift the image by 0.1 dB."""
     codes = stimulus.sine()
-    means, error, _ = sample_compare.model_side(write_model(tmp_path), codes)
+    means, _, error, _ = sample_compare.model_side(write_model(tmp_path), codes)
     current = (2 * np.array(codes) - 1023) * UNIT
     step = current - np.roll(current, 1)
     late = np.where(np.arange(SAMPLES) % 2 == 0, SKEW, 0.0) + 25 * dac.PAD_CAPACITANCE
@@ -214,12 +251,15 @@ def test_an_image_twice_or_half_the_model_misses_by_6_db(tmp_path, factor):
 
 
 def test_the_command_writes_its_table_and_fails_on_a_missed_row(tmp_path, capsys):
-    tone, static, model = runs(tmp_path)
+    near = runs(tmp_path / "fs10")
+    far = runs(tmp_path / "nyquist", 31)
     out = tmp_path / "table.txt"
-    assert sample_compare.main(["--tone", str(tone), str(static), str(model), "--out", str(out)]) == 1
+    arguments = ["--tone", *map(str, near), "--tone", *map(str, far), "--out", str(out)]
+    assert sample_compare.main(arguments) == 1
     text = out.read_text()
-    assert "tt sample 8, 7 cycles, image bin 25" in text and "missed" in text
-    assert "2 of 3 comparisons missed" in capsys.readouterr().err
+    assert "tt sample 8, 7 cycles, image bin 25" in text and "tt sample 8, 31 cycles, image bin 1" in text
+    assert "B-A gain ppm" in text and "31 cycles        not split" in text
+    assert "4 of 6 comparisons missed" in capsys.readouterr().err
 
 
 def test_the_command_passes_when_every_row_is_met(tmp_path, monkeypatch):

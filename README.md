@@ -154,7 +154,8 @@ switching order), `make rtl-test` (the decoder testbench). The recorded runs out
 passives), `make trim-iref` (the trim with IREF off nominal), and the model's long records: `make
 model-yield` (SFDR near fs/10 over 1,000 draws of unit mismatch), `make model-samples` (the cell
 bench over 100 transistor mismatch samples), `make model-codes` and `make model-frequency`, `make model-compare RUN=<run folder>` (the model
-against the step, tone and static records of a signoff run), `make decap` (the decoupling's
+against the step, tone and static records of a signoff run), `make model-compare-sample` (the
+model's dynamic error against tones played with the draws of CI mismatch sample 8), `make decap` (the decoupling's
 capacitance and leakage), `make supply` (the tone behind a supply network) and `make cost
 RUN=<run folder>` (Newton iterations, time points and CPU of every ngspice run); their results
 are in the design notes. `make plots` draws the datasheet's curves from a run folder.
