@@ -72,6 +72,13 @@ def tone_bins(cycles, size):
     return bins
 
 
+def largest_other(dbc, excluded, count=OTHER_BINS):
+    """The count largest bins outside excluded, largest first, as (bin, dBc)."""
+    others = [(index, float(value)) for index, value in enumerate(dbc) if index not in set(excluded)]
+    return sorted(others, key=lambda item: item[1], reverse=True)[:count]
+
+
+# ---------------------------------------------------------------- pair split
 def pair_basis(held):
     """Offset, level and step of the held levels, each common and alternating with the pair, and
     the condition number of the basis with its columns scaled to one length."""
@@ -108,12 +115,6 @@ def pair_terms(error, held):
             "pair_gain_ppm": -2 * coefficients[4] * 1e6,
             "pair_late_ps": 2 * coefficients[5] * dac.PERIOD * 1e12,
             "rest_lsb": float(np.sqrt(np.mean(rest ** 2)) / levels.NOMINAL_LSB_A)}
-
-
-def largest_other(dbc, excluded, count=OTHER_BINS):
-    """The count largest bins outside excluded, largest first, as (bin, dBc)."""
-    others = [(index, float(value)) for index, value in enumerate(dbc) if index not in set(excluded)]
-    return sorted(others, key=lambda item: item[1], reverse=True)[:count]
 
 
 # ---------------------------------------------------------------- draws
