@@ -109,7 +109,7 @@ class StaticParams:
 @dataclasses.dataclass(frozen=True)
 class OutputCapacitance:
     """C(V) of one output, fixed + per_unit_on * units on + per_unit_off * units off, each part
-    linear between the voltages of its table. A table of one voltage is the same at every voltage."""
+    linear between the voltages of its table."""
     voltage_v: np.ndarray
     fixed: np.ndarray
     per_unit_on: np.ndarray
@@ -117,9 +117,14 @@ class OutputCapacitance:
 
     PARTS = ("fixed", "per_unit_on", "per_unit_off")
 
+    # A constant table spans every voltage that an output can take, so that it is written and read
+    # back as any other table.
+    CONSTANT_SPAN_V = (0.0, 100.0)
+
     @classmethod
     def constant(cls, fixed, per_unit_on, per_unit_off):
-        return cls(np.array([0.0]), np.array([fixed]), np.array([per_unit_on]), np.array([per_unit_off]))
+        return cls(np.array(cls.CONSTANT_SPAN_V), np.full(2, float(fixed)), np.full(2, float(per_unit_on)),
+                   np.full(2, float(per_unit_off)))
 
     @classmethod
     def from_dict(cls, data, source):
@@ -132,7 +137,7 @@ class OutputCapacitance:
         voltage = _array(data, "voltage_v", (len(listed),), "finite", source)
         if not np.all(np.diff(voltage) > 0):
             raise ModelError(f"{source}: key 'voltage_v': {voltage.tolist()} does not increase")
-        parts = {name: _array(data, name, voltage.shape, "positive", source) for name in cls.PARTS}
+        parts = {name: _array(data, name, voltage.shape, "non-negative", source) for name in cls.PARTS}
         return cls(voltage, **parts)
 
     def to_dict(self):
@@ -141,8 +146,6 @@ class OutputCapacitance:
     def _integral(self, part, voltage):
         """The integral of one part from the first voltage of the table, piecewise quadratic."""
         values = getattr(self, part)
-        if self.voltage_v.size == 1:
-            return values[0] * (voltage - self.voltage_v[0])
         low, high = self.voltage_v[0], self.voltage_v[-1]
         if np.any(voltage < low) or np.any(voltage > high):
             raise ModelError(f"output voltage {np.min(voltage):.4f} to {np.max(voltage):.4f} V lies outside "

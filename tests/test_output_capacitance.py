@@ -146,8 +146,8 @@ def put(key, value):
     (put("voltage_v", 1.1),                            "at least two voltages"),
     (put("fixed", [1e-13, 1e-13, 1e-13]),              "'fixed': shape"),
     (put("per_unit_on", [1e-15]),                      "'per_unit_on': shape"),
-    (put("per_unit_off", [0.0, 1e-15]),                "'per_unit_off': must be positive"),
-    (put("per_unit_on", [1e-15, -1e-15]),              "'per_unit_on': must be positive"),
+    (put("per_unit_off", [-1e-18, 1e-15]),             "'per_unit_off': must not be negative"),
+    (put("per_unit_on", [1e-15, -1e-15]),              "'per_unit_on': must not be negative"),
     (put("fixed", ["1e-13", 1e-13]),                   "'fixed': not a number"),
     (put("voltage_v", [1.05, float("nan")]),           "'voltage_v': holds nan"),
 ])
@@ -239,3 +239,11 @@ def test_each_level_is_altered_before_its_record():
         assert altered[-1] == f"alter vlevel dc = {drop:g}"
     assert deck.index("noise v(noise_sum) iac_bare lin 50 1e+06 5e+07") < deck.index("alter vlevel dc = 0.15")
     assert dynamics.CAPACITANCE_DROPS == sorted(dynamics.CAPACITANCE_DROPS, reverse=True)
+
+
+def test_a_quiet_model_is_written_and_read_back(tmp_path):
+    static = params.StaticParams(1.2, 25.0, 1.15, params.UNITS * 4e-6, params.UNITS * 4e-6,
+                                 np.zeros(params.COUNT), np.zeros(params.COUNT))
+    params.write(tmp_path, static, params.DynamicParams.quiet())
+    _, dynamic = params.read(tmp_path)
+    assert dynamic.c_out.charge(512, 511, 1.1, 1.2) == 0.0

@@ -77,7 +77,8 @@ def folder(tmp_path):
 def test_the_constant_takes_the_middle_values(folder):
     static, dynamic = residual.model_params(folder, constant=True)
     assert not np.any(static.gradient)
-    assert dynamic.c_out.voltage_v.size == 1
+    assert dynamic.c_out.voltage_v.tolist() == list(params.OutputCapacitance.CONSTANT_SPAN_V)
+    assert np.ptp(dynamic.c_out.per_unit_on) == 0
     assert dynamic.c_out.charge(2, 1, 1.2, 1.1) == pytest.approx(-0.1 * (1.5e-13 + 2 * 1.3e-15 + 0.9e-15))
     _, table = residual.model_params(folder)
     assert table.c_out.per_unit_on.tolist() == [sweeps.C_OUT_PER_UNIT_ON] * 2
