@@ -40,6 +40,9 @@ def sine(cycles=SINE_CYCLES):
     return [int(code) for code in measure.ideal_codes(SINE_SAMPLES, cycles)]
 
 
+TONE_LEAD = 1
+
+
 def sine_sequence():
     """The tone led in by its own last sample, so that the first period of the record is entered
     from the code that precedes it in steady state."""
@@ -100,6 +103,11 @@ def read_time(sample, before_ns=0.5):
 def pair(sample):
     """Pair that carries sample n: A for even n."""
     return "A" if sample % 2 == 0 else "B"
+
+
+def tone_pair(sample):
+    """Pair that carries sample n of the tone, which its lead-in sample puts on pair B for even n."""
+    return pair(sample + TONE_LEAD)
 
 
 def stop_time(count):

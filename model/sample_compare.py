@@ -86,7 +86,7 @@ def pair_basis(held):
     if held.ndim != 1 or held.size < 8 or held.size % 2 or not np.all(np.isfinite(held)):
         raise measure.MeasureError("a pair split needs finite held levels of an even length, at least 8")
     step = held - np.roll(held, 1)
-    sign = (-1.0) ** np.arange(held.size)
+    sign = np.array([1.0 if stimulus.tone_pair(sample) == "A" else -1.0 for sample in range(held.size)])
     basis = np.vstack([np.ones(held.size), held, step, sign, sign * held, sign * step]).T
     lengths = np.linalg.norm(basis, axis=0)
     if not np.all(lengths > 0):
@@ -96,7 +96,7 @@ def pair_basis(held):
 
 def pair_terms(error, held):
     """Least-squares split of a dynamic error into an offset, a gain on the held level and a delay
-    of its step, each common to both pairs and alternating with the pair (A on even samples).
+    of its step, each common to both pairs and alternating with the pair of the tone's samples.
 
     Returns the common delay, pair B's gain less pair A's, the time by which pair B's steps lag
     pair A's, and the rms of what neither part holds. Near Nyquist each step is nearly twice the
@@ -201,9 +201,15 @@ def transistor_side(tone_folder, static_folder):
 
 # ---------------------------------------------------------------- model
 def model_error(static, dynamic, codes):
-    """The model's period means, its held levels and the edge and delay terms between them."""
-    means = dac.period_means(static, dynamic, codes)
-    held = dac.period_charges(static, dynamic, codes).held / dac.PERIOD
+    """The model's period means, its held levels and the edge and delay terms between them, with
+    every sample on the pair that carries it in the transistor tone.
+
+    The model puts sample n on pair A for even n, and the tone's lead-in puts it on pair B, so the
+    model plays the record turned by the lead-in and the result is turned back.
+    """
+    turned = np.roll(np.asarray(codes), stimulus.TONE_LEAD)
+    means = np.roll(dac.period_means(static, dynamic, turned), -stimulus.TONE_LEAD)
+    held = np.roll(dac.period_charges(static, dynamic, turned).held / dac.PERIOD, -stimulus.TONE_LEAD)
     return means, held, means - held
 
 
@@ -218,7 +224,7 @@ def pair_difference(static, codes):
     that a static bench on pair A leaves in the transistor error."""
     current_p, current_n = dac.static_levels(static)
     codes = np.asarray(codes)
-    pair = np.arange(codes.size) % 2
+    pair = np.array([dac.PAIRS.index(stimulus.tone_pair(sample)) for sample in range(codes.size)])
     return current_p[pair, codes] - current_n[pair, codes] - (current_p[0, codes] - current_n[0, codes])
 
 

@@ -166,7 +166,7 @@ def test_an_error_spectrum_of_a_garbled_record_is_refused(error, tone):
 def test_the_pair_split_recovers_a_known_pair_gain_and_lateness(cycles, gain, late):
     held = np.array([static_level(code) for code in stimulus.sine(cycles)])
     step = held - np.roll(held, 1)
-    pair_b = np.arange(SAMPLES) % 2 == 1
+    pair_b = np.array([stimulus.tone_pair(sample) == "B" for sample in range(SAMPLES)])
     error = 1e-7 - step * 500e-12 / dac.PERIOD + np.where(pair_b, gain * held - step * late / dac.PERIOD, 0.0)
     terms = sample_compare.pair_terms(error, held)
     assert terms["pair_gain_ppm"] == pytest.approx(gain * 1e6, rel=1e-6)
@@ -212,7 +212,8 @@ def test_a_late_pair_a_gives_the_image_of_the_formula(tmp_path):
     means, _, error, _ = sample_compare.model_side(write_model(tmp_path), codes)
     current = (2 * np.array(codes) - 1023) * UNIT
     step = current - np.roll(current, 1)
-    late = np.where(np.arange(SAMPLES) % 2 == 0, SKEW, 0.0) + 25 * dac.PAD_CAPACITANCE
+    pair_a = np.array([stimulus.tone_pair(sample) == "A" for sample in range(SAMPLES)])
+    late = np.where(pair_a, SKEW, 0.0) + 25 * dac.PAD_CAPACITANCE
     assert error == pytest.approx(-step * late / dac.PERIOD, rel=1e-9, abs=1e-15)
     dbc, _ = measure.error_spectrum(error, means)
     assert dbc[25] == pytest.approx(model_image_dbc(7), abs=0.2)
@@ -224,8 +225,16 @@ def test_the_pair_difference_of_matched_pairs_is_zero_and_of_a_heavy_pair_b_know
     heavy = matched(current_b=1.001 * matched().current_b)
     difference = sample_compare.pair_difference(heavy, codes)
     current = (2 * np.array(codes) - 1023) * UNIT
-    assert difference[0::2] == pytest.approx(0, abs=1e-18)
-    assert difference[1::2] == pytest.approx(1e-3 * current[1::2], rel=1e-9)
+    assert difference[1::2] == pytest.approx(0, abs=1e-18)
+    assert difference[0::2] == pytest.approx(1e-3 * current[0::2], rel=1e-9)
+
+
+def test_the_tone_puts_its_first_sample_on_pair_b():
+    sequence = stimulus.sine_sequence()
+    assert sequence[stimulus.TONE_LEAD:] == stimulus.sine()
+    assert stimulus.tone_pair(0) == "B" and stimulus.tone_pair(1) == "A"
+    for first, _ in stimulus.SINE_SEGMENTS:
+        assert stimulus.tone_pair(first) == "B"
 
 
 # ---------------------------------------------------------------- whole comparison
