@@ -141,8 +141,21 @@ def model_steps(static, dynamic, codes=stimulus.STEP):
     return levels.area_figures(found, table)
 
 
+def tone_means(static, dynamic, codes):
+    """The model's period means and held levels of a dac_sine tone, with every sample on the pair
+    that carries it in the transistor tone.
+
+    The model puts sample n on pair A for even n, and the tone's lead-in puts it on pair B, so the
+    model plays the record turned by the lead-in and the result is turned back.
+    """
+    turned = np.roll(np.asarray(codes), stimulus.TONE_LEAD)
+    means = dac.period_means(static, dynamic, turned)
+    held = dac.period_charges(static, dynamic, turned).held / dac.PERIOD
+    return np.roll(means, -stimulus.TONE_LEAD), np.roll(held, -stimulus.TONE_LEAD)
+
+
 def model_error_spur(static, dynamic, codes):
-    return measure.error_spurs(dac.period_means(static, dynamic, codes), codes)
+    return measure.error_spurs(tone_means(static, dynamic, codes)[0], codes)
 
 
 # ---------------------------------------------------------------- rows

@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "benches"))
 
+import compare  # noqa: E402
 import dac  # noqa: E402
 import levels  # noqa: E402
 import measure  # noqa: E402
@@ -83,7 +84,7 @@ def report(run, folders, constant=False):
     lines = [f"{'source':<52}{'spur dBc':>10}{'bin':>5}{'cubic LSB':>11}{'rms LSB':>9}",
              f"{'transistors ' + str(run):<52}{transistors.spur_dbc:>10.2f}{transistors.spur_bin:>5}"]
     for folder in folders:
-        model = dac.period_means(*model_params(folder, constant), codes)
+        model, _ = compare.tone_means(*model_params(folder, constant), codes)
         spurs = measure.error_spurs(model, codes)
         fit = cubic_fit(record, model, codes)
         label = f"model, {'constant C' if constant else 'C(V)'}, {folder}"

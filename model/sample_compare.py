@@ -201,15 +201,9 @@ def transistor_side(tone_folder, static_folder):
 
 # ---------------------------------------------------------------- model
 def model_error(static, dynamic, codes):
-    """The model's period means, its held levels and the edge and delay terms between them, with
-    every sample on the pair that carries it in the transistor tone.
-
-    The model puts sample n on pair A for even n, and the tone's lead-in puts it on pair B, so the
-    model plays the record turned by the lead-in and the result is turned back.
-    """
-    turned = np.roll(np.asarray(codes), stimulus.TONE_LEAD)
-    means = np.roll(dac.period_means(static, dynamic, turned), -stimulus.TONE_LEAD)
-    held = np.roll(dac.period_charges(static, dynamic, turned).held / dac.PERIOD, -stimulus.TONE_LEAD)
+    """The model's period means, its held levels and the edge and delay terms between them, each
+    sample on the pair that carries it in the transistor tone."""
+    means, held = compare.tone_means(static, dynamic, codes)
     return means, held, means - held
 
 
