@@ -1,6 +1,6 @@
-===================
+==================
 qsdac Design Notes
-===================
+==================
 
 1. Design failures
 ==================
@@ -256,6 +256,44 @@ delay then came within 5.7 ps of dac_step and the handoff within 0.006 LSB ns at
 corners. Two causes that were tested first made no difference: a cell at rest and one after an
 opposite-side handoff gave the same charge within 0.001 fC, and both outputs held at the
 mid-scale level matched the interpolation between the two bench levels within 0.002 fC.
+
+1.18 The driver bench gave every cell of a size one cell's charges
+------------------------------------------------------------------
+
+The model's dynamic terms agreed with dac_step and dac_sine without mismatch (section 2.10), but
+against a transistor tone with the draws of CI sample 8 its dynamic error missed HD2 by 3.3 to
+6.2 dB and the image by 10.6 to 16.8 dB (section 2.13, attempt 1).
+
+Cause. The driver bench measured one cell of each size with its own drivers and its own mismatch
+draws, and every cell of that size took the result, so the 31 unary cells held identical charge
+tables and one draw's P/N asymmetry acted on all of them at once. Every switch of a side took the
+side's value, so the model had no pair A against pair B charge, and the array run's drivers drew
+their own mismatch rather than the whole circuit's.
+
+Fix. The array run of the driver bench now measures every cell's own charges, per entering switch
+and kind, on the whole circuit's draws (section 3.4). The kit devices that the top level expands
+ahead of the clock buffer are replaced by draw stubs that take exactly their draws (24 for each
+MOS device), so the clock buffer, drivers and cells draw as in the macro. The level dependence
+comes from a sizes run on the corner's nominal models. In sample 8 the image then came within
+2.8 to 4.3 dB and HD2 within 1.8 to 4.3 dB (attempts 2 and 3).
+
+1.19 The sample tone was compared on the other pairs
+----------------------------------------------------
+
+With each cell's own charges in, the pair split of section 2.13 put pair B's gain over pair A's
+at +206 ppm in the model against -325 ppm in the transistors at tt, and the lateness of pair B at
++0.45 ps against -0.62 ps, each of about the same size with the other sign.
+
+Cause. The model puts sample n of a record on pair A for even n. dac_sine leads its tone with
+the tone's own last sample, so the tone's first sample reaches the output on pair B, and the
+comparison set the model's pair A samples against the transistors' pair B samples. Every term
+that alternates with the pair took the other sign, while HD2, HD3 and the magnitude of the image
+did not move.
+
+Fix. The model plays a dac_sine tone turned by the lead-in and turns the result back, so every
+sample sits on the pair that carries it in the transistor tone (compare.tone_means). The nominal
+tone comparison and the residual fit of section 2.14 use the same function. A test holds that
+the tone's first sample and the first sample of every segment land on pair B.
 
 2. Recorded runs
 ================
@@ -797,6 +835,57 @@ outputs with ideal bias (linear in the code, -0.22 to +0.22 fC). The same array 
 bias and with codes that change side was not made. Both misses are listed in signoff/pending
 (model-excess-ss-cold, model-sine-spur).
 
+The driver bench of section 3.4, which takes each cell's own charges on the whole circuit's draws,
+moved these comparisons. The table below sets the step figures of its nominal model runs at tt,
+ss_cold and ff_cold (commit c4429ed, extracted array, schematic blocks) against the step record
+(``make step-record`` at commit e94a6b3, whose figures equal those of the CI run of commit 1554229),
+once at the bench's own reltol and once at ten times tighter reltol (``--at reltol_scale=0.1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+     - Model, reltol / 10
+   * - tt delay, pair A / B
+     - 575.7 / 575.7 ps
+     - 565.4 / 562.5 ps, missed
+     - 566.8 / 566.2 ps, met
+   * - tt carry excess, pair A / B
+     - -0.200 / -0.200
+     - -0.223 / -0.223, missed
+     - -0.216 / -0.217, met
+   * - tt handoff
+     - -0.0072
+     - -0.0021, met
+     - -0.0004, met
+   * - ss_cold delay, pair A / B
+     - 830.2 / 830.2 ps
+     - 816.5 / 814.8 ps, missed
+     - 817.9 / 818.0 ps, missed
+   * - ss_cold carry excess, pair A / B
+     - -0.197 / -0.196
+     - -0.278 / -0.279, missed
+     - -0.273 / -0.274, missed
+   * - ff_cold delay, pair A / B
+     - 447.6 / 447.6 ps
+     - 443.0 / 438.1 ps, met
+     - 440.2 / 440.4 ps, met
+   * - ff_cold carry excess, pair A / B
+     - -0.141 / -0.141
+     - -0.151 / -0.151, met
+     - -0.144 / -0.141, met
+
+The ss_cold carry excess came 0.02 LSB ns closer, which is the fourth attempt at that miss, and the
+rest of the gap stays. The delay at tt and ss_cold fell by 5 to 15 ps, and the pairs of one
+corner came apart by up to 4.9 ps although the nominal tables hold pair A and pair B within
+0.001 fC and 0.02 ps. At ten times tighter reltol both pairs come within 0.6 ps of each other and
+the tt rows are met, so the driver bench's resolution sets most of the change. Its gate crossings
+move by 3.3 to 4.4 ps at reltol 1e-3 with the default chgtol (section 3.4.5), and a tighter chgtol
+costs 32 % more iterations of the array run, which the CPU budget of CI cannot pay. The misses are
+listed in signoff/pending (model-step-delay, model-excess-ss-cold).
+
 2.11 Decoupling and the supply network
 --------------------------------------
 
@@ -1028,6 +1117,483 @@ and printed the same figures as the run of commit 1554229, every row met and eve
 The two runs differ by 14 CPU-minutes on the same benches, as much as the cuts of this section,
 which is why iterations and not CPU judge a change.
 
+2.13 Model against the transistors at one mismatch sample
+---------------------------------------------------------
+
+The comparison of section 2.10 holds the model's dynamic terms against transistor runs without
+mismatch. This one plays the tone of dac_sine with the draws of CI sample 8 and sets the dynamic
+error of the whole circuit beside the model's, each from the same draw. The transistor error is
+the tone's period means less the superposed dac_static levels of the same codes, so the static
+mismatch of the draw drops out. The model error is the model's period means less its held levels,
+that is its edge and delay terms, with the parameters of the model bench of the same corner and
+sample and without the gradient term. HD2, HD3 and the image at fs/2 - fin of both error spectra
+are compared in dBc of each side's fundamental, and each row is held to 3 dB.
+
+``make model-compare-sample`` runs every bench at one CI sample as signoff's header of that sample
+would (the kit's mismatch sections and ``.option seed=8``), since signoff runs samples only two
+or more at a time. The near-Nyquist tone is 31 cycles of 64 with the phase that the ideal codes of
+dac_sine use. Because 31 and 7 are both prime to 64, it plays the same 64 codes in another order
+and has the same ideal SFDR of 72.76 dBc. Each tone is played in the four segments of dac_sine.
+``make model-compare-sample-table`` forms the table from the run folders alone, so a model run
+with another driver bench can be compared with the same transistor records by setting
+``SAMPLE_MODEL_RUNS``. The command fails when a row misses.
+
+The corner runs were made at commit 6d40e71 (``QSDAC_SEGMENT_WORKERS=1 make -j2
+model-compare-sample-tt model-compare-sample-fs_cold SAMPLE_JOBS_fs_cold=2``, extracted array with
+schematic blocks and decap), and the table at commit 45be9c6. The draws are those of CI: dac_static
+gave an INL of 0.72785 LSB at tt, the inl_mismatch figure of tt sample 8, and the model bench an
+SFDR near fs/10 of 66.974 dBc at fs_cold, the sfdr figure of fs_cold sample 8. The tone at tt
+gave 67.63 dBc, the SFDR of the ideal-supply run of section 2.11. The runs cost as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Iterations
+     - CPU minutes
+   * - tone near fs/10, tt
+     - 110,226
+     - 36.0
+   * - tone near fs/10, fs_cold
+     - 119,082
+     - 38.6
+   * - tone near Nyquist, fs_cold
+     - 119,131
+     - 38.6
+   * - dac_static, tt / fs_cold
+     - 1,332 / 1,379
+     - 0.77 / 0.82
+   * - model bench, tt / fs_cold
+     - 5,418 / 6,286
+     - 0.55 / 0.65
+
+The first table gives the comparison as it was first made, with the driver bench of commit
+0b9720c (attempt 1 below). Three of its nine rows are within 3 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone, bin
+     - Model
+     - Transistors
+     - Difference
+     - Result
+   * - tt, 7 cycles, HD2 (bin 14)
+     - -89.1 dBc
+     - -85.8 dBc
+     - -3.3 dB
+     - missed
+   * - tt, 7 cycles, HD3 (bin 21)
+     - -83.2 dBc
+     - -83.8 dBc
+     - +0.6 dB
+     - met
+   * - tt, 7 cycles, image (bin 25)
+     - -92.9 dBc
+     - -76.1 dBc
+     - -16.8 dB
+     - missed
+   * - fs_cold, 7 cycles, HD2 (bin 14)
+     - -87.8 dBc
+     - -83.6 dBc
+     - -4.2 dB
+     - missed
+   * - fs_cold, 7 cycles, HD3 (bin 21)
+     - -82.9 dBc
+     - -87.7 dBc
+     - +4.8 dB
+     - missed
+   * - fs_cold, 7 cycles, image (bin 25)
+     - -90.5 dBc
+     - -75.8 dBc
+     - -14.7 dB
+     - missed
+   * - fs_cold, 31 cycles, HD2 (bin 2)
+     - -84.3 dBc
+     - -90.6 dBc
+     - +6.2 dB
+     - missed
+   * - fs_cold, 31 cycles, HD3 (bin 29)
+     - -78.8 dBc
+     - -80.2 dBc
+     - +1.5 dB
+     - met
+   * - fs_cold, 31 cycles, image (bin 1)
+     - -87.6 dBc
+     - -77.0 dBc
+     - -10.6 dB
+     - missed
+
+The transistor tones themselves gave the figures below. SFDR, error spur and image are those
+that dac_sine prints, of the record against the line through its codes, so they hold the static
+mismatch of the draw. The last four columns are those of the dynamic error alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - SFDR
+     - Error spur
+     - Image
+     - Dynamic spur
+     - Dynamic HD2 / HD3 / image
+   * - tt, 7 cycles
+     - 67.63 dBc
+     - -67.63 dBc (bin 14)
+     - -73.64 dBc
+     - -76.09 dBc (bin 25)
+     - -85.8 / -83.8 / -76.1 dBc
+   * - fs_cold, 7 cycles
+     - 67.05 dBc
+     - -67.05 dBc (bin 14)
+     - -73.23 dBc
+     - -75.81 dBc (bin 25)
+     - -83.6 / -87.7 / -75.8 dBc
+   * - fs_cold, 31 cycles
+     - 65.44 dBc
+     - -65.44 dBc (bin 2)
+     - -73.85 dBc
+     - -77.00 dBc (bin 1)
+     - -90.6 / -80.2 / -77.0 dBc
+
+Attempt 1, the driver bench of commit 0b9720c. The image was the largest bin of every
+transistor error, 10.6 to 16.8 dB above the model's. The command splits each error near fs/10 by
+least squares into an offset, a gain on the held level and a delay of the step, each common to
+both pairs and alternating with the pair. It put the image in a gain that alternates with the
+pair, of about 330 ppm of the held level, against 3 ppm in the model. The term is not static:
+pair B's levels at codes 0 and 1023 differ from pair A's by at most 0.0056 LSB at tt and 0.0061
+LSB at fs_cold in the same draw (``make model-compare-sample-pairs``), where 330 ppm would take
+0.17 LSB. It does not follow the step either, since the image stays at -75.8 and -77.0 dBc from
+fs/10 to near Nyquist, where a timing term would rise by 9.4 dB. That driver bench gave every
+switch of a side the same charge and drew its own driver mismatch (section 1.18), so the model
+had no such term.
+
+Attempt 2, the driver bench of section 3.4, which takes each cell's own charges per pair and side
+on the whole circuit's draws. The model runs were made with ``signoff sim
+build/model-compare-sample.toml sample_model`` at tt and fs_cold on the working tree of commit
+1057587 and compared with the same transistor records. The first comparison of this attempt
+played the model's samples on the other pairs from the transistor tone (section 1.19), which
+flipped the sign of every alternating term, and the table below is the one made after that was
+mended (commit c5c150e). The pair gain of the model is now 244 ppm against 325 to 335 ppm,
+and pair B's steps lag pair A's by 0.7 to 0.8 ps in the model against 0.6 ps, both with the same
+sign as in the transistors.
+
+Attempt 3, the same model runs at ten times tighter reltol (``--at reltol_scale=0.1``), to find
+whether the driver bench's resolution sets what is left. It moved no row by more than 0.8 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone, bin
+     - Transistors
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - tt, 7 cycles, HD2 (bin 14)
+     - -85.8 dBc
+     - -89.1 dBc, missed
+     - -88.4 dBc, met
+     - -88.5 dBc, met
+   * - tt, 7 cycles, HD3 (bin 21)
+     - -83.8 dBc
+     - -83.2 dBc, met
+     - -83.2 dBc, met
+     - -83.4 dBc, met
+   * - tt, 7 cycles, image (bin 25)
+     - -76.1 dBc
+     - -92.9 dBc, missed
+     - -78.9 dBc, met
+     - -78.9 dBc, met
+   * - fs_cold, 7 cycles, HD2 (bin 14)
+     - -83.6 dBc
+     - -87.8 dBc, missed
+     - -85.9 dBc, met
+     - -86.0 dBc, met
+   * - fs_cold, 7 cycles, HD3 (bin 21)
+     - -87.7 dBc
+     - -82.9 dBc, missed
+     - -81.6 dBc, missed by 3.1 dB
+     - -81.6 dBc, missed by 3.1 dB
+   * - fs_cold, 7 cycles, image (bin 25)
+     - -75.8 dBc
+     - -90.5 dBc, missed
+     - -78.8 dBc, missed by 0.01 dB
+     - -78.8 dBc, met
+   * - fs_cold, 31 cycles, HD2 (bin 2)
+     - -90.6 dBc
+     - -84.3 dBc, missed
+     - -94.9 dBc, missed by 1.3 dB
+     - -94.9 dBc, missed by 1.3 dB
+   * - fs_cold, 31 cycles, HD3 (bin 29)
+     - -80.2 dBc
+     - -78.8 dBc, met
+     - -80.2 dBc, met
+     - -80.2 dBc, met
+   * - fs_cold, 31 cycles, image (bin 1)
+     - -77.0 dBc
+     - -87.6 dBc, missed
+     - -81.3 dBc, missed by 1.3 dB
+     - -82.1 dBc, missed by 2.1 dB
+
+With each cell's own charges the three largest other bins of each error near fs/10 (27, 11 and 23)
+agree within 1 dB, and the split leaves 0.031 to 0.038 LSB rms in the model against 0.033 to
+0.034 LSB in the transistors. Three rows still miss after the three attempts: HD3 near fs/10 at
+fs_cold, where the model is 6.1 dB above the transistors although it agrees within 0.6 dB at tt,
+and HD2 and the image of the tone near Nyquist, where the model is 4.3 and 4.3 to 5.1 dB low. The
+model's pair gain is 1 to 3 dB short of the transistors' at both corners, which accounts for the
+image near Nyquist. They are listed in signoff/pending (model-sample-dynamics).
+
+The segment junctions limit the resolution. The segmented record differs from the single run by up
+to 0.03 LSB in the three samples after each of its four junctions (section 2.5). Those twelve
+samples add about -104 dBc to a bin if they add at random and up to -93 dBc if they add in phase,
+so the near-Nyquist HD2 of -90.6 dBc is uncertain by a few dB. The pair split of the near-Nyquist
+tone is refused, because there each step is nearly twice the level and the basis has a condition
+number of 41. Not run: the split of a tone without mismatch, other samples, and the transistor
+tones at tighter reltol.
+
+2.14 Output capacitance against voltage
+---------------------------------------
+
+The small_signal run of the driver bench measures the capacitance of a 32-unit cell steered onto
+its output, of one steered away from it, and of the bare output bus at several output levels. It
+was first run at eight levels, from AVDD - 0.15 V to AVDD + 0.025 V in steps of 25 mV, and CI's
+bench measures four of them, as the end of this section gives. Each output is fed from its level through 1 ohm
+and takes an AC current of 1 A, and its capacitance is the imaginary part of 1/V over 2 pi f,
+averaged over 10 to 50 MHz. The level is set by alter after the two noise analyses, and every AC
+analysis solves its own operating point. The feed was 25 ohm before, which held the ON cell's node
+3.1 mV below its level. The table goes into dynamics.json as c_out_f.by_voltage, and the three
+values at AVDD - 0.05 V stay beside it under their old keys.
+
+The table below is the one that the nominal model run at tt of commit ccae0b1 wrote (schematic
+cells and bias, no mismatch). The bus is a linear capacitor in the kit, so its column is flat.
+Over the output swing the capacitance per unit falls with rising voltage, by 3.4 % when the unit
+is steered onto the output and by 1.5 % when it is steered away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output voltage
+     - Bus
+     - Per unit on
+     - Per unit off
+     - All 1,023 units on, with the bus
+   * - 1.050 V
+     - 150.0 fF
+     - 1319.4 aF
+     - 939.0 aF
+     - 1499.7 fF
+   * - 1.075 V
+     - 150.0 fF
+     - 1306.2 aF
+     - 935.4 aF
+     - 1486.3 fF
+   * - 1.100 V
+     - 150.0 fF
+     - 1293.8 aF
+     - 931.8 aF
+     - 1473.6 fF
+   * - 1.125 V
+     - 150.0 fF
+     - 1282.1 aF
+     - 928.2 aF
+     - 1461.5 fF
+   * - 1.150 V
+     - 150.0 fF
+     - 1270.8 aF
+     - 924.7 aF
+     - 1450.0 fF
+   * - 1.175 V
+     - 150.0 fF
+     - 1259.9 aF
+     - 921.2 aF
+     - 1438.9 fF
+   * - 1.200 V
+     - 150.0 fF
+     - 1249.4 aF
+     - 917.7 aF
+     - 1428.1 fF
+   * - 1.225 V
+     - 150.0 fF
+     - 1239.2 aF
+     - 914.3 aF
+     - 1417.7 fF
+
+At AVDD - 0.05 V the value per unit on moved from 1272.1 aF to 1270.8 aF with the new feed, as the
+slope of the table and the former 3.1 mV offset predict.
+
+
+The capacitance term of each period is the charge that each output's capacitance takes as the
+output moves from its previous voltage to its present one, the integral of C(V) dV, with C(V) of
+the present code's units on and off. C(V) is linear between the points of the table, so the
+integral is exact for the table. A constant C gives the former term -R (C_p dI_p - C_n dI_n), and
+the tests check both that and the analytic charge of a C linear in V. The model refuses an output
+voltage outside the table.
+
+A part of C that is linear in V takes the same charge on both outputs and cancels in P less N.
+What remains is the difference of the on and off slopes, weighted by the units that change side
+with the voltage, and the curvature of the table. Both give a charge in the change of the cube of
+the output voltage, which lands on the third harmonic and grows with frequency.
+
+
+The transistor record is dac_sine at tt with no mismatch, four segments, extracted array, from
+decks written at commit 0b9720c (SFDR 72.98 dBc), with its levels read by this branch. The model
+records are the period means of the nominal model runs at tt, one made at commit 0b9720c and one
+at commit ccae0b1, each evaluated by ``python3 model/residual.py <tone run> <model run>`` of
+commit d365868, with ``--constant`` for the constant C of the values at AVDD - 0.05 V. The cubic
+is that of the record less the model, fitted as a line plus a cubic in the code scaled to -1 to +1
+over 0 to 1023, in LSB at the end of the range, and the rms is what that fit leaves. The table
+below gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Error spur (bin 21)
+     - Cubic of record less model
+     - Rms left
+   * - Transistors
+     - -79.82 dBc
+     -
+     -
+   * - Model, constant C, commit 0b9720c
+     - -84.90 dBc
+     - -0.2735 LSB
+     - 0.0085 LSB
+   * - Model, constant C, commit ccae0b1
+     - -84.90 dBc
+     - -0.2735 LSB
+     - 0.0086 LSB
+   * - Model, C(V), commit ccae0b1
+     - -84.85 dBc
+     - -0.2692 LSB
+     - 0.0084 LSB
+
+The voltage dependence of the output capacitance does not explain the cubic. It raises the model's
+error spur by 0.05 dB and removes 0.0043 LSB (1.6 %) of the cubic, so the model stays 5.03 dB
+below the transistor record and a cubic of -0.269 LSB is left. In the model bench's own
+8,192-sample tone near fs/10 the capacitance mechanism rose from -128.2 dBc to -110.0 dBc and the
+SFDR fell from 82.37 to 82.35 dBc, and near Nyquist the mechanism moved from -124.1 to -123.3 dBc.
+The constant-C row of commit ccae0b1 matches that of commit 0b9720c within 0.0001 LSB, so neither
+the new feed nor the rerun moved the other parameters. Because a line and a cubic in the code
+leave only 0.008 LSB rms, what is left is a function of the code itself. A charge proportional to
+a voltage step depends on the change of the code from one period to the next instead, and differs
+between the rising and the falling half of the tone at the same code.
+
+
+The eight AC analyses each solve an operating point of about 25 iterations. The table below gives
+the small_signal run and the whole model bench at tt, from ``python3 tools/cost.py`` on the two
+model runs above. The CPU seconds were measured beside four and five ngspice processes of other
+runs on the eight cores, so only the iterations compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Iterations, 0b9720c
+     - Iterations, ccae0b1
+     - CPU seconds, 0b9720c
+     - CPU seconds, ccae0b1
+   * - small_signal
+     - 112
+     - 308
+     - 0.53
+     - 0.70
+   * - model bench, four ngspice runs
+     - 5,259
+     - 5,455
+     - 34.4
+     - 32.1
+
+Over the 40 model runs of CI the table adds about 7,800 iterations and 7 CPU-seconds. The bench was then cut to four of the levels, AVDD - 0.15, - 0.10, - 0.05 and + 0.025 V. Evaluated on the table of the run above, the four levels gave the model's tone error within 0.002 dB of the eight and its SFDR near fs/10 within 0.002 dB. The small_signal run at tt then took 196 iterations, 84 more than before the table, about 3,400 over the 40 model runs of CI.
+
+
+The model bench was run at tt only. The other corners and the mismatch samples of CI were not run,
+and neither was ``make model-compare``. The table spans 50 mV more swing than a 4 mA full scale
+needs, and a cell bench full scale more than 50 % above nominal would make the model refuse its
+output voltages.
+
+2.15 Model figures with each cell's own charges
+-----------------------------------------------
+
+In both CI mismatch samples that were run, the 31 unary cells now hold 31 different tables of
+each kind, where the old bench gave them one. Their middle-level charges spread by 0.32 and
+0.38 fC (same side) and by 0.54 and 0.56 fC (opposite side, standard deviations over cells and
+switches), and the same-side charge is set by the timing of a cell's pair A against its pair B,
+with P-N differences below 0.001 fC. The old bench gave every unary cell of sample 1 same-side
+charges of +0.17 fC into P and -0.41 fC into N, one draw's P/N asymmetry, and in sample 2 -0.11
+and -0.78 fC. With the end levels as means, the same-side charge of a 32-unit cell on the nominal
+models is +0.002 to +0.0035 fC, against -0.062 fC before.
+
+The model's figures are compared below, from model.txt of the model runs of commit 0b9720c and of
+commit ee088b6 (extracted array, schematic blocks). INL and DNL did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SFDR near fs/10
+     - SFDR at Nyquist
+     - Image near fs/10
+     - Image at Nyquist
+   * - tt, 0b9720c
+     - 82.37 dBc
+     - 74.89 dBc
+     - -100.65 dBc
+     - -101.92 dBc
+   * - tt, ee088b6
+     - 82.46 dBc
+     - 75.08 dBc
+     - -97.91 dBc
+     - -92.54 dBc
+   * - tt sample 1, 0b9720c
+     - 72.20 dBc
+     - 65.82 dBc
+     - -87.84 dBc
+     - -75.91 dBc
+   * - tt sample 1, ee088b6
+     - 72.94 dBc
+     - 67.21 dBc
+     - -101.61 dBc
+     - -90.56 dBc
+   * - tt sample 2, 0b9720c
+     - 74.22 dBc
+     - 63.20 dBc
+     - -96.74 dBc
+     - -90.73 dBc
+   * - tt sample 2, ee088b6
+     - 74.35 dBc
+     - 72.05 dBc
+     - -84.47 dBc
+     - -82.81 dBc
+   * - ss_cold, ee088b6
+     - 81.41 dBc
+     - 73.95 dBc
+     - -97.81 dBc
+     - -91.93 dBc
+   * - ss_hot, d0b7e28
+     - 80.19 dBc
+     - 72.57 dBc
+     - -97.98 dBc
+     - -92.36 dBc
+   * - ff_cold, ee088b6
+     - 83.42 dBc
+     - 76.09 dBc
+     - -98.02 dBc
+     - -92.73 dBc
+   * - fs_cold, ee088b6
+     - 81.86 dBc
+     - 74.56 dBc
+     - -97.82 dBc
+     - -92.02 dBc
+
+At tt without mismatch the image figures are those of the codes themselves (-98.95 and -92.95 dBc
+for ideal cells), and the error image of all mechanisms together fell from -113.6 and -96.4 dBc to
+-116.6 and -119.0 dBc. The switching charge spur at Nyquist fell from -69.8 and -66.1 dBc to -74.5
+dBc in both samples, the level of the nominal run, since the old per-size asymmetry acted on all 31
+unary cells at once. The pair A/B difference spur near fs/10 rose in sample 2 from -95.9 to -84.0
+dBc, because each cell now has its own pair A against pair B charges and skews, which the old bench
+did not measure.
+
 3. Benches
 ==========
 
@@ -1109,7 +1675,489 @@ solve. draw_check_lsb compares the full-scale current of output P of both at cod
 shows that the cell bench's units took the same mismatch draws as the whole circuit: other draws
 would move it by about 0.6 LSB, matched ones by the cells' own devices only.
 
-3.4 Supply run
+3.4 Driver bench
+----------------
+
+The driver bench (benches/dynamics.py) gives the Python model its dynamic parameters at the
+corner and sample of a model run, and writes them to dynamics.json. The model bench runs it after
+the cell bench in the same folder. It makes the three ngspice runs listed below, in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Mismatch draws
+     - Gives
+   * - small_signal
+     - bias and trim DAC at trim code 16, four unary cells with one unit device of m = 32 each
+     - the sample's, bias first as in the macro
+     - VBN and VCAS for the other runs, output capacitance, noise
+   * - sizes
+     - two copies of one cell of each size with their own drivers and unit devices, clock buffer
+     - none, the corner's nominal models
+     - level step of each size and kind
+   * - array
+     - clock buffer, the 72 drivers and 36 cells in the order of the top level, one unit device of
+       m = units for each cell
+     - the whole circuit's, behind draw stubs
+     - each cell's charges at the middle level, its offset, skew and delay
+
+VBN and VCAS are sources at the operating point of the small_signal run in the sizes and array
+runs. Every transient runs at reltol 1e-3 times reltol_scale. Each output of each cell reaches
+its held level through its own 0 V source, whose current is integrated on a 1 pF capacitor in the
+deck (section 1.17 of the design notes), and every charge, centroid and end level is read from
+these integrals.
+
+3.4.1 Array run
+~~~~~~~~~~~~~~~
+
+The clock buffer drives all 72 drivers, with the 120 fF clock wires of the top level. All cells
+take the same Q sources, which move in 60 ps from the start of each rising clock edge, so every
+measured falling edge follows a rising edge that loads its data. Both outputs of every cell are
+held at AVDD - 0.05 V, half way between the two levels of the model's tables, so the level step of
+the sizes run enters there with no weight. The conducting switch moves as the table shows. Edge 1
+is a lead edge and is not measured, and the other eight make every (entering switch, kind) pair
+once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+   * - Leaving
+     - BN
+     - AP
+     - BP
+     - AN
+     - BN
+     - AP
+     - BN
+     - AN
+     - BP
+   * - Entering
+     - AP
+     - BP
+     - AN
+     - BN
+     - AP
+     - BN
+     - AN
+     - BP
+     - AP
+   * - Kind
+     - opposite
+     - same
+     - opposite
+     - same
+     - opposite
+     - opposite
+     - same
+     - opposite
+     - same
+
+The lead edge is needed. In an array run alone at ss_cold on the working tree before commit ee088b6
+and in the model run at tt of that commit (nominal models, extracted array), the handoff at edge 1
+differed from the same handoff at edge 5 by 0.089 fC in the charge of a 32-unit cell and by 0.32 ps
+in its gate crossing at ss_cold, and by 0.014 fC at tt.
+
+3.4.2 Mismatch draws
+~~~~~~~~~~~~~~~~~~~~
+
+With the kit's mismatch sections and .option seed, each kit device instance takes the next draws
+of the sample's sequence as the deck is expanded. The top level expands XBIAS, XTRIM and XARRAY
+(the extracted array in sign-off runs) first, then XCLK, then XDRVA, XDRVB and XCELL of every cell,
+and XDECAP last. The array run stands a stub in for every kit device ahead of the clock buffer,
+a 1e15 ohm resistor from node DRAWS to ground whose value holds as many agauss calls as the device
+takes draws. The clock buffer, drivers and cells then take the whole circuit's draws, and the
+unit devices follow them at the end of the deck.
+
+The draws of one instance of each kit device are given below. They were found with the tt mismatch
+sections and seed 5 by comparing the operating point of probe devices behind one real instance
+with that behind stubs of 0 to 30 calls, and exactly one count matched each time. A MOS device
+evaluates the four agauss calls of all six instance lines of its subcircuit, inactive .if
+branches included, so its count does not depend on w, l, m or the extracted areas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit device
+     - Draws
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - 24
+   * - rsil, rhigh, rppd
+     - 3
+   * - cap_cmim
+     - 2
+   * - cparasitic
+     - 0
+
+The bench counts the kit devices of each instance ahead of XCLK in the cells' netlist it is given
+($SIGNOFF_NETLIST), so the extracted array counts as drawn. It fails on a kit device that the
+table does not hold, on a random function in a line of the project's own subcircuits, and on a top
+level whose drawing instances from XCLK on do not come in the order of the array run. At commit
+ee088b6 the stubs take 30,685 draws: 925 for the bias, 2,016 for the trim DAC and 27,744 for the
+1,156 units of the array. tests/test_dynamics.py runs probe devices behind the real bias, trim DAC
+and a three-unit extracted array, and behind their stubs, and requires the same currents, and
+different ones behind stubs one draw short. The array run spends about 4.5 CPU-seconds before its
+analysis with the 1,300 stubs, as the old array run did without them.
+
+3.4.3 Sizes run
+~~~~~~~~~~~~~~~
+
+The sizes run holds two copies of one cell of each size with their own drivers. Copy H has output
+P at AVDD and output N at AVDD - 0.1 V, and copy L has them the other way round. The clock buffer
+carries the clock inputs of the 48 absent drivers as 3.05 fF on CLKD and 2.27 fF on CLKDB each.
+The conducting switch starts on BN, a lead edge hands the current to AP, and two measured edges
+hand it AP to BP (same side) and BP to AN (opposite side). Both copies of a size share one offset,
+the mean of their two opposite-side handoffs, so that the level moves their charges and not their
+step. The level step of a size and kind is the charge with the output the cell ends on at AVDD
+and the other at AVDD - 0.1 V less the charge with the levels swapped, which is the high copy's
+charge less the low copy's.
+
+The sizes run uses the corner's nominal models. A draw of its own would put that draw's P/N and
+A/B asymmetry into the level step of every cell of a size, and two copies with their own draws
+would leave the difference of two draws. On nominal models the two copies differ in their levels
+alone. At tt the level step of the opposite-side charge is 1.868 fC for 32 units and 0.091 fC for
+1 unit, and that of the same-side charge is below 0.0001 fC at every size (commit ee088b6, model
+run at tt, extracted array).
+
+3.4.4 Definitions
+~~~~~~~~~~~~~~~~~
+
+The fields of dynamics.json are defined below, in SI units, with cells in the order of
+netlists.CELLS and switches in the order AP, AN, BP, BN. Each window runs for 5 ns from 1 ns before
+the falling edge of the clock source and ends before the next rising edge. Each ideal step runs
+from the output's mean current over the first 0.5 ns of the window to its mean current over the
+last 0.5 ns. Charges carry the sign of the output current (into the pin).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Definition
+   * - offset_s
+     - Per cell, the mean time from the entering gate's DVDD/2 crossing to the centroid of the
+       differential current step over the cell's four opposite-side handoffs (array run).
+   * - skew_s
+     - Per cell and switch, the time from the falling edge of the clock source to the entering
+       gate's crossing in the opposite-side handoff into the switch, plus the cell's offset, less
+       the mean of all 144 entries.
+   * - delay_s
+     - The mean of the same 144 times, from CLK at the macro pin crossing DVDD/2.
+   * - charge_middle_c
+     - Per kind, cell and switch, the charge into the output the cell ends on less that into the
+       other output, each beyond an ideal step at the entering gate's crossing plus the cell's
+       offset, both outputs at AVDD - 0.05 V (array run).
+   * - charge_other_middle_c
+     - The charge into the other output alone, as above.
+   * - level_step_c
+     - Per size and kind, the level step of the sizes run.
+   * - charge_same_c, charge_opposite_c
+     - [cell][switch][level], charge_middle_c plus half the level step of the cell's size at level 0
+       and less half of it at level 1. The level is that of the output the cell ends on, AVDD or
+       AVDD - 0.1 V (level_v), with the other output at the other level.
+   * - c_out_f
+     - The fixed part is the bare output bus wire. per_unit_on and per_unit_off are what one unit
+       adds to an output when steered onto it or away from it, at AVDD - 0.05 V and as the mean of
+       10 to 50 MHz (small_signal run). The fixture's 1 pF pad is not included.
+   * - noise_a2_hz
+     - An estimate from .noise, the mean one-sided PSD of the differential output current at full
+       scale from 1 to 50 MHz (small_signal run, noise_spectrum has the points).
+
+Since the step of every handoff sits at the cell's mean offset, the opposite-side charge at the
+middle level holds the departure of that handoff's own centroid from the cell's mean, -2 I
+(t_centroid - t_gate - offset) for a cell current I. Current crossings are not used, because
+gate-drain feedthrough of a few hundred uA and the make-before-break plateau at half current move
+them by tens of ps with the time step.
+
+The noise difference of the two cells holds twice one cell's own noise (units, cascode, switch),
+which scales with the 1,023 units at full scale. Their sum adds four times the bias noise that both
+cells take in phase through the mirror, which scales with the square of the units. Above about
+15 MHz the sum falls slightly below the difference, and the bias noise is taken as zero wherever
+it does.
+
+3.4.5 Numerical resolution
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The end levels of each ideal step were first read from the written points, which lie up to 2 ns
+apart late in a window, while the current still settles by about 30 nA there. The table compares
+the same-side charge of a 32-unit cell read both ways in runs of the working tree before commit
+ee088b6 (tt, nominal models, extracted array). The reltol 1e-4 and chgtol runs are three-edge
+array runs with the same cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - End levels from the points
+     - End levels as 0.5 ns means
+   * - array run, reltol 1e-3, BP, AN, BN, AP
+     - -0.061, -0.065, -0.065, -0.037 fC
+     - +0.0035, +0.0030, +0.0030, +0.0021 fC
+   * - three edges, reltol 1e-3, BP
+     - -0.061 fC
+     - +0.0035 fC
+   * - three edges, reltol 1e-4, BP
+     - -0.004 fC
+     - +0.0060 fC
+   * - three edges, reltol 1e-3 and chgtol 1e-15, BP
+     - -0.002 fC
+     - +0.0060 fC
+
+The end levels from the points moved the charge by 0.03 fC with the placement of the points alone
+(AP enters at the last edge, whose points lie differently), which is most of the 0.06 fC by which
+the old sizes run's charges moved at reltol_scale 0.1. With the means, the charge lies within
+0.0025 fC of the reltol 1e-4 run, and means over 0.25 ns and over 1 ns give the same value within
+0.0015 fC.
+
+The time step holds the error of each charge to reltol times the larger of the charge and chgtol,
+and the default chgtol of 1e-14 C exceeds the charge of most nodes of the drivers. chgtol 1e-15
+brought the gate crossings within 0.22 ps of the reltol 1e-4 run, against 3.3 to 4.4 ps with the
+default, for 32 % more iterations. It is not used, since the run is already over its CPU target.
+
+The bench was run at tt at the first two CI mismatch samples with reltol_scale 0.1 (commit
+ee088b6, extracted array) beside the same runs at reltol_scale 1. Each cell's P-N difference is
+half its middle-level charges into AP and BP less those into AN and BN, and its A-B difference
+half those into AP and AN less those into BP and BN. The table gives the larger figure of the two
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Difference
+     - Spread over the cells
+     - Moved, largest
+     - Moved, rms
+   * - same-side P-N
+     - 0.0002 fC
+     - 0.0022 fC
+     - 0.0009 fC
+   * - same-side A-B
+     - 0.52 fC
+     - 0.0026 fC
+     - 0.0013 fC
+   * - opposite-side P-N
+     - 0.61 fC
+     - 0.086 fC
+     - 0.037 fC
+   * - opposite-side A-B
+     - 0.72 fC
+     - 0.12 fC
+     - 0.063 fC
+
+The spread is the standard deviation over the 36 cells. The opposite-side differences are the
+departures of each switch's centroid from the cell's mean, and they moved because the centroids
+themselves moved by up to 0.66 ps against each other, while the skews moved by up to 0.62 ps,
+the offsets by up to 1.3 ps, delay_s by 2.9 ps and the level step of 32 units by 0.019 fC. The
+model's SFDR near fs/10 and at Nyquist moved by at most 0.05 dB (72.94 to 72.97 and 67.21 to 67.23
+dBc in sample 1, 74.35 to 74.33 and 72.05 to 72.09 dBc in sample 2). The tight runs took 8,568 and
+8,560 iterations and 85 CPU-seconds each.
+
+3.4.6 Cost
+~~~~~~~~~~
+
+The options timed for the budget are listed below, as ngspice iterations and CPU seconds of the
+run named. The single runs were made on the working tree before commit ee088b6 at tt on the nominal
+models, beside up to eight other ngspice runs on the eight cores, and their CPU varies by about
+20 % with that load. The three-edge array runs (lead edge and two handoffs) serve to compare the
+simulator options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run and option
+     - Iterations
+     - CPU s
+     - Result
+   * - array, nine edges
+     - 3,248
+     - 41 to 51
+     - in use
+   * - array, three edges
+     - 1,118
+     - 18 to 20
+     - reference for the rows below
+   * - data edges on the clock edges
+     - 1,114
+     - 21.9
+     - no gain
+   * - abstol 1e-10, vntol 1e-5
+     - 1,083
+     - 18.7
+     - 3 % fewer iterations, charges within 0.0001 fC, not used
+   * - trtol 30
+     - 713
+     - 13.4
+     - offsets moved by 9 to 12 ps, refused
+   * - chgtol 1e-13
+     - 744
+     - 14.4
+     - offsets moved by 11 to 12 ps, refused
+   * - chgtol 1e-15
+     - 1,474
+     - 23.0
+     - closer to reltol 1e-4, over the budget
+   * - reltol 1e-4
+     - 2,127
+     - 28.2
+     - reference for resolution
+   * - method=trap
+     - 823
+     - 15.0
+     - same-side charges of 7 to 24 fC and offsets off by up to 1.4 ns, refused
+   * - bypass 0 or 1, itl4 6 or 25
+     - 1,118
+     - 18
+     - no change
+   * - sizes, two copies, lead edge and four handoffs
+     - 1,753
+     - 10.3
+     - level steps within 0.0003 fC of the row below
+   * - sizes, two copies, lead edge and two handoffs
+     - 1,072
+     - 5.5
+     - in use
+   * - cells, three .dc sweeps (commit 0b9720c)
+     - 908
+     - 9.2
+     -
+   * - cells, one .dc continuation
+     - 601
+     - 6.4
+     - currents within 3e-9 and conductances within 0.12 % of the three sweeps
+   * - cells, one continuation from bias nodesets
+     - 237
+     - 3.9
+     - in use, currents within 7e-7, conductances within 0.11 %, gm/ID within 1e-4
+   * - cells, with nodesets on the unit drains too
+     - 336
+     - 4.6
+     - slower
+
+The whole model run at tt and at the first two CI mismatch samples is given below, from
+tools/cost.py on the runs of commit 0b9720c and of commit ee088b6 (extracted array, schematic
+blocks). The other corners were run without mismatch on commit ee088b6, ss_hot on commit d0b7e28,
+which changes only the descriptions in dynamics.json, and not on commit 0b9720c. The array run
+took 3,178 to 3,347 iterations at every corner and sample, and the cell bench 170 to 884, most at
+fs_cold, where the solver fell back to gmin stepping twice (once at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Iterations, 0b9720c
+     - Iterations, ee088b6
+     - CPU s, 0b9720c
+     - CPU s, ee088b6
+   * - tt
+     - 5,259
+     - 4,669
+     - 33.1
+     - 50.2 to 58.7
+   * - tt sample 1
+     - 5,519
+     - 4,699
+     - 35.6
+     - 51.0
+   * - tt sample 2
+     - 5,348
+     - 4,717
+     - 33.5
+     - 50.0
+   * - ss_cold
+     -
+     - 5,557
+     -
+     - 52.6
+   * - ss_hot
+     -
+     - 5,679
+     -
+     - 52.3
+   * - ff_cold
+     -
+     - 4,664
+     -
+     - 49.8
+   * - fs_cold
+     -
+     - 6,010
+     -
+     - 53.8
+
+The iterations fell by 11 to 15 %, while the CPU time grew by a half to three quarters, since an
+iteration of the array run evaluates 2,530 PSP devices in about 13 ms where one of the old sizes
+run evaluated 430 in about 2 ms. The nine edges of the array run cost about 3,250 iterations
+whatever the options above, and the target of about 42 CPU-seconds for a model run at tt is
+missed by 8 to 17 s.
+
+
+3.5 Cell bench
+--------------
+
+The cell bench (benches/cells.py) runs ahead of the driver bench in every model run and gives the
+model its static parameters in static.json: every cell's current on each pair, its output
+conductance and the units' gm/ID. The deck holds the macro's bias, trim DAC and array, expanded
+first and in the order of the top level, so that the units take the same mismatch draws as in the
+whole circuit. The cells follow without their drivers. Their gates are held at the rails by
+sources, and each cell reaches output P through a 0 V source of its own, which reads its current.
+The cells' own devices (cascode and switches) therefore draw other values than in the whole
+circuit, where the drivers come between them.
+
+One .dc continuation of an index source solves the five points listed below, each from the
+solution of the one before. The first starts from nodesets on the bias nodes, and pair B comes
+last, since all its switches turn over at once. Output N is held at AVDD throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Pair on
+     - Output P
+     - Unit gates
+     - Gives
+   * - 0
+     - A
+     - AVDD - 0.05 V
+     - VBN
+     - current_a, the reference level v_ref
+   * - 1
+     - A
+     - AVDD - 0.1 V
+     - VBN
+     - conductance, with indices 0 and 2
+   * - 2
+     - A
+     - AVDD
+     - VBN
+     - conductance
+   * - 3
+     - A
+     - AVDD - 0.05 V
+     - VBN - 1 mV
+     - gm/ID
+   * - 4
+     - B
+     - AVDD - 0.05 V
+     - VBN
+     - current_b
+
+The conductance is the slope of a line through the three pair A levels. A source between the
+bias's VBN and the array moves every unit gate by -1 mV, the same as a 1 mV rise of the unit
+sources without body effect, which gives the units' gm/ID. The model turns the VSS grid's source
+voltages into each cell's current error with it. Every row of the table is checked against the
+output, gate and unit gate levels of its index before a current is used.
+
+3.6 Supply run
 --------------
 
 ``make supply`` plays the dac_sine tone at one mismatch sample twice, with ideal supplies and with
@@ -1118,7 +2166,7 @@ macro's pins and the spectrum of the difference between the two records. signoff
 only two or more at a time, so the bench runs without samples and sets the kit's mismatch
 sections and the sample's seed in the header itself, as signoff's header of that sample does.
 
-3.5 Cost of a run
+3.7 Cost of a run
 -----------------
 
 ``make cost RUN=<run folder>`` reads every ngspice log beside its deck under spec/BENCH/CORNER,
@@ -1127,7 +2175,7 @@ bench and corner. The analysis time of ``rusage`` is elapsed time in the kit's n
 grows with the load of the machine. Decks that signoff runs itself (handoff, bias) have no CPU
 line and are shown with "-".
 
-3.6 Tools
+3.8 Tools
 ---------
 
 The table lists the scripts under tools/ and what each writes.

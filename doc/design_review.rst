@@ -251,7 +251,10 @@ the second table.
        and a swapped edge that must fail, and of missing or garbled records; ``make
        model-compare`` on that run: 21 of the 24 comparisons met; the carry excess at
        ss_cold and the tone's error spur at tt missed after three recorded attempts and are
-       listed in signoff/pending (design notes, section 2.10)
+       listed in signoff/pending (design notes, section 2.10). Since commit e94a6b3 CI's
+       dac_step plays the record's first five codes for the settle row alone, and ``make
+       step-record`` plays the seven codes at tt, ss_cold and ff_cold; its run of that commit
+       printed the figures of the CI run of commit 1554229
    * - R22
      - Every bench holds AVDD, DVDD and VSS ideal, while each falling edge draws 4.5 pC from
        DVDD in under 100 ps. A supply run without mismatch passes by construction, since quad
@@ -292,3 +295,82 @@ the second table.
        transient benches do.
      - dac_step reads each final value 0.5 ns before the next output edge, and its settle time
        ends at the next output edge; the step tests read the same times
+
+4. Review of the plan for the modes and drawn blocks
+====================================================
+
+The plan for the return-to-zero and DEM modes and the drawn drivers and cells (qsdac architecture,
+section 6) was read against the circuit as built. Each finding changed the plan. The modes and the
+drawn blocks are not built yet, so R27 to R30 are covered by the parts that will build them, which
+signoff/pending lists (rz-mode, drawn-drivers-cells, dem-mode).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - CI takes 210 to 224 CPU-minutes, and an RZ segment in dac_function at five corners, drawn
+       drivers and cells at 20 % more iterations and a DEM segment bring it to 270 to 285, at
+       least 135 minutes on a 2-core machine.
+     - blocks the specification (CI aim)
+     - One budget of at most 224 CPU-minutes, with no more Newton iterations in all than commit
+       c2e8a17. Every addition is timed once alone at tt and paid for by a cut in the same
+       change; the RZ segment runs at tt and ss_cold only, the handoff bench covers RZ at every
+       corner, and the extracted drivers and cells cost no more iterations than their schematics.
+     - the cost table of the design notes, section 2.12, with each addition and cut of the
+       driver bench change; .ci/run of commit CI_COMMIT in a clean clone: CI_WALL minutes and
+       CI_CPU CPU-minutes, CI_ITER Newton iterations against BASE_ITER for commit c2e8a17
+   * - R27
+     - With matched cells the switching charge alone limits SFDR at 50 MHz to 74.1 dBc and the
+       image reaches -73.6 dBc at ss_cold, neither of which DEM touches; the 1 ps skew budget left
+       out the 1/sinc factor of 3.7 dB.
+     - costs margin
+     - The DEM row holds near fs/10 only (at least 75 dBc), and the Nyquist figure is printed.
+     - not built yet (dem-mode in signoff/pending)
+   * - R28
+     - A zero split through the carrying pair alone alternates between pair A's and pair B's
+       switch mismatch every sample, a tone near -53 dBc at fs/2 that the model lacks.
+     - blocks the mode
+     - The zero raises all four gates of every cell, so the split is the same every period; the
+       supply run is repeated in RZ.
+     - not built yet (rz-mode in signoff/pending)
+   * - R29
+     - With a split through the carrying pair, the incoming pair's latched bit could rise while
+       ZD is still high, and both switches of the new pair would conduct for a race-dependent time.
+     - blocks the mode
+     - With the four-switch split of R28 the falling edge raises no gate, so the ZD to CLKD skew
+       moves only the length of the overlap.
+     - not built yet (rz-mode in signoff/pending)
+   * - R30
+     - A static DEM pin reaching the decoder's logic without a register can change inside the
+       output register's setup window and leave a cell with no switch on for a period.
+     - blocks the mode
+     - DEM passes a two-flop synchronizer into the input register beside D, and the flow times
+       that path.
+     - not built yet (dem-mode in signoff/pending)
+   * - R31
+     - The driver bench measured one cell of each size and gave its charges to every cell of that
+       size, so one draw's P/N asymmetry acted on all 31 unary cells at once.
+     - costs margin
+     - The driver bench measures every cell's own charges, per entering switch and kind, with
+       the whole circuit's draws behind draw stubs for the devices ahead of the clock buffer.
+     - dynamics.json of every model run holds 36 cells' own tables (design notes, section 3.4);
+       a test compares probe devices behind the real bias, trim DAC and array with the same
+       behind their stubs, and one draw short; against a transistor tone of CI sample 8 (design
+       notes, section 2.13) HD2 within 2.3 and 2.6 dB near fs/10 and 4.3 dB near Nyquist after
+       three recorded attempts, the Nyquist row listed in signoff/pending (model-sample-dynamics)
+   * - R32
+     - The model had no pair A/B charge difference, and the transistor tone of one CI draw at
+       fs_cold held an image about 10 dB above the model's highest.
+     - costs margin
+     - Each cell's charges are given per pair and side on the whole circuit's draws, and the model
+       carries them.
+     - the comparison of section 2.13 of the design notes: the image near fs/10 within 2.8 and
+       3.0 dB at tt and fs_cold, the pair gain of the model 244 ppm against 325 to 335 ppm;
+       near Nyquist the image still 4.3 dB low after three attempts, listed in signoff/pending
+       (model-sample-dynamics)

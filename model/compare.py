@@ -224,8 +224,12 @@ def main(argv=None):
     except (measure.MeasureError, params.ModelError, oplevels.BenchError) as error:
         print(f"error: compare: {error}", file=sys.stderr)
         return 1
-    text = table(rows)
-    (Path(args.run) / OUTPUT).write_text(text + "\n")
+    return report(table(rows), Path(args.run) / OUTPUT, rows)
+
+
+def report(text, path, rows):
+    """Writes and prints a comparison table, and the exit status: 1 when a row misses."""
+    Path(path).write_text(text + "\n")
     print(text)
     missed = sum(not row.met for row in rows)
     if missed:

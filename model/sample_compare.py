@@ -309,14 +309,7 @@ def main(argv=None):
     except (measure.MeasureError, params.ModelError, oplevels.BenchError, OSError) as error:
         print(f"error: sample compare: {error}", file=sys.stderr)
         return 1
-    text = report(tones)
-    Path(args.out).write_text(text + "\n")
-    print(text)
-    rows = [row for tone in tones for row in tone.rows]
-    missed = sum(not row.met for row in rows)
-    if missed:
-        print(f"{missed} of {len(rows)} comparisons missed", file=sys.stderr)
-    return 1 if missed else 0
+    return compare.report(report(tones), args.out, [row for tone in tones for row in tone.rows])
 
 
 if __name__ == "__main__":

@@ -153,8 +153,10 @@ switching order), `make rtl-test` (the decoder testbench). The recorded runs out
 `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and
 passives), `make trim-iref` (the trim with IREF off nominal), and the model's long records: `make
 model-yield` (SFDR near fs/10 over 1,000 draws of unit mismatch), `make model-samples` (the cell
-bench over 100 transistor mismatch samples), `make model-codes` and `make model-frequency`, `make model-compare RUN=<run folder>` (the model
-against the step, tone and static records of a signoff run), `make model-compare-sample` (the
+bench over 100 transistor mismatch samples), `make model-codes` and `make model-frequency`, `make step-record` (the seven-code step
+record at tt, ss_cold and ff_cold, of which CI's dac_step plays the first five codes), `make
+model-compare RUN=<run folder>` (the model against the step record and the tone and static
+records of a signoff run), `make model-compare-sample` (the
 model's dynamic error against tones played with the draws of CI mismatch sample 8), `make decap` (the decoupling's
 capacitance and leakage), `make supply` (the tone behind a supply network) and `make cost
 RUN=<run folder>` (Newton iterations, time points and CPU of every ngspice run); their results
