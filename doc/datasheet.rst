@@ -163,22 +163,32 @@ parameters that block benches measure at the same corner and mismatch sample:
   by their gates; it gives each cell's current on pair A and on pair B, its output conductance,
   and the units' gm/ID, which turns the VSS grid's source voltages of the drawn array into each
   cell's gradient error;
-* the driver bench (benches/dynamics.py): the clock buffer with all 72 drivers and their switch
-  loads gives each gate's timing on each pair; one cell of each size with its own drivers gives the
-  switching charge of a same-side and an opposite-side handoff at the two output levels; an AC run
-  gives the code-dependent output capacitance; .noise of a cell and of the bias gives the output
-  noise, added as a seeded sequence.
+* the driver bench (benches/dynamics.py): the clock buffer with all 72 drivers and 36 cells, on
+  the whole circuit's mismatch draws, hands each cell's current through all eight pairs of
+  entering switch and kind (same side or opposite side) and gives each cell's switching charge
+  per pair and side and each gate's timing; a sizes run on the corner's nominal models gives the
+  dependence of the charge on the output levels; AC runs at four output levels give the
+  code-dependent output capacitance and its dependence on voltage; .noise of a cell and of the
+  bias gives the output noise, added as a seeded sequence.
 
-The drivers of the driver bench draw their own mismatch for the sample rather than the whole
-circuit's, since expanding the array ahead of them would raise its cost by 60 %, and every cell of
-a size takes its size's charges, with no pair A against pair B difference in charge. The pair
-difference of the model therefore comes from the timing and the cell currents.
+The devices that the macro expands ahead of the clock buffer (bias, trim DAC and array) are
+replaced in the driver bench by stubs that take exactly their mismatch draws, so every driver and
+cell of the bench draws as in the macro without the cost of simulating the array again. The cell
+bench's own cascodes and switches still take other draws than in the macro, where the drivers
+come between them.
 
 The model's INL agrees with the transistors' at 64 codes that no parameter came from: at most
 0.050 LSB over the 4 fixed-seed samples at tt, against a limit of 0.2 LSB (agreement bench,
 CI run of commit 1554229, extracted array). The cell bench's full-scale current lies
 within 0.026 LSB of the whole circuit's in the same runs, which shows the same unit draws; other
 draws would move it by about 0.6 LSB.
+
+The model's dynamic terms were compared with transistor tones played with the draws of CI sample
+8 (design notes, section 2.13), each error taken as the period means less the same draw's static
+levels. Near fs/10 the model's HD2, HD3 and image lie within 3 dB of the transistors' at tt and
+its HD2 at fs_cold; HD3 at fs_cold is 6.1 dB high, and near Nyquist HD2 and the image are 4.3 dB
+low. The transistor image, the largest bin of the dynamic error at -76 to -77 dBc, comes from a
+gain of pair B over pair A of about 330 ppm of the signal, of which the model holds 244 ppm.
 
 5.2 SFDR and linearity over corners
 -----------------------------------

@@ -1665,7 +1665,15 @@ The model bench runs the cell bench and the driver bench in its run folder, with
 header and the sample's seed, reads the two parameter files they write (static.json and
 dynamics.json), and evaluates the model. No whole-circuit run is read. Each parameter file
 carries the corner and seed of the bench that wrote it, which must equal the run's own, and
-model.txt names the files with them beside the table of spurs by mechanism.
+model.txt names the files with them beside the table of spurs by mechanism. Every array of the two
+files is per cell in the order of the floor plan's CELLS, with the switches of a cell in the order
+AP, AN, BP, BN, and keys that the model does not read are allowed.
+
+``make model-compare`` sets the model beside the transistor records of a signoff run and the step
+record (section 2.10), with the model's gradient term set to zero: it is the VSS grid estimate of
+the drawn array, and the extracted array carries devices and capacitance but no wire resistance,
+so no transistor run holds it. ``make model-compare-sample`` does the same at the draws of one CI
+sample (section 2.13).
 
 The agreement bench holds the model's INL against the whole circuit's at 64 codes that no
 parameter came from. The whole circuit's levels come from one static continuation through code 0,

@@ -2,21 +2,6 @@
 # ---------------------------------------------------------------------------
 # compare.py  model against the transistor records of a run
 # ---------------------------------------------------------------------------
-"""The model's dynamic and static figures beside the whole circuit's, from the folders of one
-signoff run.
-
-    python3 model/compare.py RUN --nominal FOLDER
-
-RUN is the run folder (build/signoff/qsdac), whose spec/ holds dac_step/<corner>, dac_sine/tt,
-dac_static/tt_sample_N and model/tt_sample_N. FOLDER/<corner> is the output folder of a nominal
-model run of each corner (signoff sim ... model --samples 0 --out FOLDER/<corner>), since the run
-has the model only with mismatch. The table goes to RUN/model_compare.txt as well, and the command fails when a row misses.
-
-The model's gradient term is set to zero throughout. It is the VSS grid estimate of the drawn
-array, and the extracted array that the whole-circuit benches simulate carries devices and
-junctions but no wire resistance, so no transistor run holds that gradient.
-"""
-
 import argparse
 import dataclasses
 import re

@@ -1,14 +1,6 @@
 # ---------------------------------------------------------------------------
 # params.py  cell parameters of the DAC model
 # ---------------------------------------------------------------------------
-"""Parameters of the DAC model, read from the two files that the cell benches write in their run
-folder: static.json (currents, conductances and loads) and dynamics.json (skew, switching charge,
-output capacitance, noise and clock-to-output delay). Every array is per cell in the order of the
-floor plan's CELLS, and the switches of a cell are in the order AP, AN, BP, BN. Keys that the
-model does not use are allowed, so the benches can record their corner and seed beside the
-parameters.
-"""
-
 import dataclasses
 import json
 import sys
