@@ -93,13 +93,15 @@ the timing figures and their sources.
        the 144 gates
    * - CLK falling edge at the pin to the centroid of a 1-LSB output step (load current)
      - 576 ps at tt, 448 ps at ff_cold to 830 ps at ss_cold
-     - dac_step, CI run of commit 1554229, extracted array
+     - the seven-code dac_step of the CI run of commit 1554229, extracted array; ``make
+       step-record`` at commit e94a6b3 gave the same at tt, ss_cold and ff_cold
    * - Settling to 0.5 LSB after a 511-to-512 step
      - 0.76 ns at tt, 1.12 ns worst (ss_cold)
-     - dac_step, the same run
+     - dac_step, CI runs of commits 1554229 and 89c4ee5
    * - Glitch impulse of the 511-to-512 carry beyond a plain 1-LSB step, differential
      - 0.039 pV s at tt, 0.064 pV s worst (ss_hot)
-     - dac_step, the same run; the carry's excess area (-0.20 LSB ns at tt) through 25 ohm
+     - the seven-code dac_step of the CI run of commit 1554229; the carry's excess area (-0.20 LSB
+       ns at tt) through 25 ohm
 
 The decoder's reset is asynchronous and must be released clear of a rising CLK edge, as the
 benches do half way to the first rising edge.
@@ -107,9 +109,11 @@ benches do half way to the first rising edge.
 4. Performance of the transistor circuit
 ========================================
 
-The figures below come from the ``signoff run`` of ``.ci/run`` at commit 1554229: the schematic
-blocks with the drawn current-source array extracted, no mismatch unless stated. The README's table
-of results lists every row of that run.
+The figures below come from the ``signoff run`` of ``.ci/run`` at commit 1554229, whose figures
+the CI run of commit 89c4ee5 repeated: the schematic blocks with the drawn current-source array
+extracted, no mismatch unless stated. The glitch impulse comes from the seven-code step sequence,
+which CI played until commit e94a6b3. The README's table of results lists every row of the later
+run.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +183,7 @@ come between them.
 
 The model's INL agrees with the transistors' at 64 codes that no parameter came from: at most
 0.050 LSB over the 4 fixed-seed samples at tt, against a limit of 0.2 LSB (agreement bench,
-CI run of commit 1554229, extracted array). The cell bench's full-scale current lies
+CI runs of commits 1554229 and 89c4ee5, extracted array). The cell bench's full-scale current lies
 within 0.026 LSB of the whole circuit's in the same runs, which shows the same unit draws; other
 draws would move it by about 0.6 LSB.
 
@@ -194,9 +198,9 @@ gain of pair B over pair A of about 330 ppm of the signal, of which the model ho
 -----------------------------------
 
 The table gives the worst of the 8 fixed-seed mismatch samples at each corner, from the model
-bench in the CI run of commit 1554229 (parameters from the extracted array and the schematic
-blocks). Sample 8 is the worst near fs/10 at every corner but ss_hot, because its unit draws are
-the same at every corner.
+bench in the CI run of commit 89c4ee5 (parameters from the extracted array and the schematic
+blocks). Sample 8 is the worst at every corner, because its unit draws are the same at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -207,29 +211,29 @@ the same at every corner.
      - Image near Nyquist (dBc), highest
      - INL / DNL (LSB), worst
    * - tt
-     - 68.3 / 73.2
-     - 61.9
-     - -75.9
+     - 67.8 / 73.6
+     - 64.3
+     - -78.0
      - 0.74 / 0.42
    * - ss_cold
-     - 67.6 / 72.1
-     - 60.4
-     - -73.6
+     - 68.0 / 72.5
+     - 61.8
+     - -71.3
      - 0.79 / 0.45
    * - ss_hot
-     - 69.6 / 72.8
-     - 61.5
-     - -75.0
+     - 70.2 / 74.2
+     - 65.5
+     - -71.6
      - 0.62 / 0.36
    * - ff_cold
-     - 67.4 / 73.0
-     - 61.3
-     - -78.6
+     - 66.8 / 73.2
+     - 63.4
+     - -78.2
      - 0.81 / 0.46
    * - fs_cold
-     - 67.0 / 72.5
-     - 61.6
-     - -75.1
+     - 67.1 / 72.6
+     - 63.0
+     - -76.6
      - 0.81 / 0.46
 
 The INL and DNL of every code of the sample with the largest INL among the agreement samples are
@@ -242,16 +246,17 @@ same run, with the nominal tt model run of ``make model-compare`` beside it).
 ----------------------
 
 Each mechanism was applied alone to matched cells, and its largest spur in the error record is
-listed below beside the total, for the nominal tt parameters (``make model-compare`` on the CI
-run of commit 1554229) and for the worst sample (fs_cold sample 8, the same CI run). Near fs/10 static mismatch sets the SFDR, and near Nyquist the
-switching charge joins it.
+listed below beside the total, for the nominal tt parameters (model run at tt of commit c4429ed,
+the nominal run of ``make model-compare``) and for the worst sample (ff_cold sample 8, CI run of
+commit 89c4ee5). Near fs/10 static mismatch sets the SFDR, and near Nyquist the switching charge
+and the pair A/B difference join it.
 
 .. list-table::
    :header-rows: 1
 
    * - Mechanism
      - tt nominal, fs/10 / Nyquist (dBc)
-     - fs_cold sample 8, fs/10 / Nyquist (dBc)
+     - ff_cold sample 8, fs/10 / Nyquist (dBc)
    * - static mismatch
      - none / none
      - -67.3 / -63.1
@@ -260,29 +265,29 @@ switching charge joins it.
      - -94.1 / -89.9
    * - output impedance
      - -173.4 / -171.0
-     - -173.4 / -171.0
+     - -175.0 / -172.6
    * - driver skew
-     - -103.1 / -99.1
-     - -95.0 / -92.0
+     - -102.2 / -98.2
+     - -98.5 / -94.8
    * - switching charge
-     - -84.2 / -74.4
-     - -84.0 / -74.4
+     - -84.3 / -74.5
+     - -85.9 / -75.7
    * - output capacitance
-     - -128.2 / -124.1
-     - -128.1 / -124.1
+     - -110.0 / -122.8
+     - -109.8 / -122.5
    * - pair A/B difference (image)
-     - -110.2 / -96.4
-     - -94.9 / -86.9
+     - -126.8 / -119.4
+     - -78.9 / -79.9
    * - noise (estimate)
      - -110.7 / -107.2
-     - -111.4 / -107.8
+     - -111.0 / -107.4
    * - total, SFDR
-     - 82.4 / 74.9
-     - 67.0 / 61.8
+     - 82.4 / 75.1
+     - 66.8 / 63.4
 
 The spectra of the worst corner and sample near fs/10 and near Nyquist, and the SFDR against
-frequency of the worst sample and of the nominal tt parameters, are shown below (model, the same
-runs).
+frequency of the worst sample and of the nominal tt parameters, are shown below (model, the CI run
+of commit 89c4ee5 and the nominal tt run of commit c4429ed).
 
 .. image:: plots/spectrum_fs10.png
 

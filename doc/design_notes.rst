@@ -886,6 +886,12 @@ move by 3.3 to 4.4 ps at reltol 1e-3 with the default chgtol (section 3.4.5), an
 costs 32 % more iterations of the array run, which the CPU budget of CI cannot pay. The misses are
 listed in signoff/pending (model-step-delay, model-excess-ss-cold).
 
+``make model-compare`` on the CI run of commit 89c4ee5 with these nominal runs and the step record
+met 15 of its 24 comparisons: the step rows as in the table above, the tone's error spur at tt
+-85.0 dBc against -79.8 dBc (missed by 5.2 dB, as before), and the static SFDR of all eight tt
+samples within 0.86 dB (sample 8, 67.76 against 66.90 dBc), the same as in the run of commit
+1554229, since neither the cell bench's currents nor dac_static moved.
+
 2.11 Decoupling and the supply network
 --------------------------------------
 
@@ -1116,6 +1122,105 @@ an otherwise idle 8-core machine, took 32.7 minutes and 210.1 CPU-minutes (user 
 and printed the same figures as the run of commit 1554229, every row met and every fault caught.
 The two runs differ by 14 CPU-minutes on the same benches, as much as the cuts of this section,
 which is why iterations and not CPU judge a change.
+
+The driver bench that takes each cell's own charges (section 3.4) is the addition of commits
+ee088b6 to 89c4ee5, with the output capacitance against voltage (section 2.14), and it was paid for
+by three cuts in the same change: CI's dac_step plays the first five codes of the step record,
+which the settle row needs, and the seven-code record became ``make step-record``; dac_function
+turns on the binary cells in three codes in place of five (benches/stimulus.py says why every
+binary cell still moves a level); and the cell bench solves its five points in one continuation.
+The table gives each at tt alone, in Newton iterations and the CPU of its ngspice runs, before and
+after, from ``tools/cost.py`` on runs of the working trees of those commits beside at most three
+other ngspice runs (CPU varies by about 20 % with that load).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, bench at tt
+     - Runs in CI
+     - Iterations before
+     - Iterations after
+     - CPU s before
+     - CPU s after
+   * - each cell's own charges: array run of nine edges, sizes run on nominal models, model bench
+     - 40
+     - 5,259
+     - 4,669
+     - 33.1
+     - 50.2
+   * - output capacitance at four levels, small_signal run
+     - 40
+     - 112
+     - 196
+     - 0.5
+     - 0.6
+   * - cell bench in one continuation, in the model and agreement benches
+     - 44
+     - 908
+     - 237
+     - 9.2
+     - 3.9
+   * - dac_step, first five codes of the record
+     - 5
+     - 12,982
+     - 10,139
+     - 290
+     - 235
+   * - dac_function, three binary codes in place of five
+     - 5
+     - 18,799
+     - 15,938
+     - 362
+     - 313
+
+Over CI's runs the four changed benches took the iterations below. The figures before are those of
+``signoff sim signoff/qsdac.toml dac_step model``, ``agreement`` and ``dac_function`` on the tree
+of commit 0b9720c, whose benches are those of commit c2e8a17, and the figures after those of the
+CI run of commit 89c4ee5. The other benches did not change, and their iterations do not depend on
+the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Iterations, c2e8a17
+     - Iterations, 89c4ee5
+     - CPU minutes in the CI run of 89c4ee5
+   * - model (40 runs)
+     - 247,630
+     - 249,746
+     - 41.2
+   * - dac_function (5 corners)
+     - 95,049
+     - 80,579
+     - 28.3
+   * - dac_step (5 corners)
+     - 66,060
+     - 51,573
+     - 18.6
+   * - agreement (4 samples)
+     - 10,680
+     - 8,148
+     - 3.6
+
+``make cost`` on the CI run of commit 89c4ee5 summed 752,449 Newton iterations over every ngspice
+run of the signoff run, against 781,822 for commit c2e8a17 (its unchanged benches from the same run
+and the four changed ones from the runs above), 3.8 % fewer. ``.ci/run`` in a fresh clone of commit
+89c4ee5, with an empty HOME on an otherwise idle 8-core machine, took 24.5 minutes and 159.3
+CPU-minutes (user 157.8, system 1.5): pytest passed 496 tests, signoff/cs_array.toml ended with
+SIGNOFF PASS, and signoff/qsdac.toml met its 27 rows in 1,165 s and caught its five faults in 206 s,
+then ended with SIGNOFF PASS. The machine ran faster than in the earlier CI runs: dac_sine took
+37.3 CPU-minutes for the same 108,865 iterations against 54.6 in the CI run of commit 1554229,
+dac_static 9.1 against 14.2 and trim 6.2 against 9.2, about 0.68 times the CPU for the same work.
+At that ratio the unchanged benches took what they did before, and the change moved the CPU of
+the four changed benches from about 83.5 minutes of this run's speed (their 1554229 figures times
+0.68) to 91.7: the model bench grew by about 18.5 minutes, since its array run costs about 13 ms
+an iteration against 2 ms for the sizes run that it replaced, and the three cuts paid about 10.
+Scaled back to the speed of the earlier runs, this CI run would have taken about 222 to 236
+CPU-minutes, at or over the 224 of the budget, while its Newton iterations fell 3.8 %. The
+measured 159.3 CPU-minutes are within the budget, but the budget's margin in CPU is gone, so this
+is listed in signoff/pending (ci-time), and a further addition must be paid for in CPU as well as
+in iterations.
 
 2.13 Model against the transistors at one mismatch sample
 ---------------------------------------------------------
@@ -1593,6 +1698,121 @@ dBc in both samples, the level of the nominal run, since the old per-size asymme
 unary cells at once. The pair A/B difference spur near fs/10 rose in sample 2 from -95.9 to -84.0
 dBc, because each cell now has its own pair A against pair B charges and skews, which the old bench
 did not measure.
+
+The NRZ figures of the sign-off rows over CI's 40 model runs are set beside the old ones below,
+from model.txt of ``signoff sim signoff/qsdac.toml model`` on the tree of commit 0b9720c and of the
+signoff run of commit 89c4ee5 (extracted array, schematic blocks, fixed-seed samples 1 to 8). The
+worst sample of each corner is named in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SFDR near fs/10, worst / median, before
+     - after
+     - SFDR near Nyquist, worst, before
+     - after
+     - Image near Nyquist, highest, before
+     - after
+   * - tt
+     - 68.3 (8) / 73.2 dBc
+     - 67.8 (8) / 73.6 dBc
+     - 61.9 (8) dBc
+     - 64.3 (8) dBc
+     - -75.9 dBc
+     - -78.0 dBc
+   * - ss_cold
+     - 67.6 (8) / 72.1 dBc
+     - 68.0 (8) / 72.5 dBc
+     - 60.4 (2) dBc
+     - 61.8 (8) dBc
+     - -73.6 dBc
+     - -71.3 dBc
+   * - ss_hot
+     - 69.6 (7) / 72.8 dBc
+     - 70.2 (8) / 74.2 dBc
+     - 61.5 (1) dBc
+     - 65.5 (8) dBc
+     - -75.0 dBc
+     - -71.6 dBc
+   * - ff_cold
+     - 67.4 (8) / 73.0 dBc
+     - 66.8 (8) / 73.2 dBc
+     - 61.3 (8) dBc
+     - 63.4 (8) dBc
+     - -78.6 dBc
+     - -78.2 dBc
+   * - fs_cold
+     - 67.0 (8) / 72.5 dBc
+     - 67.1 (8) / 72.6 dBc
+     - 61.6 (2) dBc
+     - 63.0 (8) dBc
+     - -75.1 dBc
+     - -76.6 dBc
+
+The sfdr row's worst moved from 66.97 dBc (fs_cold sample 8) to 66.76 dBc (ff_cold sample 8), and
+the sfdr_nyquist row's from 60.39 dBc (ss_cold sample 2) to 61.76 dBc (ss_cold sample 8), both met.
+The mechanism table of the new worst sample and of the nominal tt run is given below, before and
+after (nominal tt from the model runs of commits 0b9720c and c4429ed). Static mismatch still sets
+SFDR near fs/10. The pair A/B difference rose from -100.7 to -78.9 dBc near fs/10 in ff_cold
+sample 8, because each cell now carries its own pair A against pair B charges and skews, and near
+Nyquist the switching charge and the pair difference now stand within 4 dB of static mismatch.
+Without mismatch the pair difference fell from -110.2 and -96.4 dBc to -126.8 and -119.4 dBc, and
+the output capacitance rose from -128.2 to -110.0 dBc near fs/10 with its voltage dependence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mechanism, spur near fs/10 / near Nyquist (dBc)
+     - ff_cold sample 8, before
+     - after
+     - tt nominal, before
+     - after
+   * - static mismatch
+     - -67.3 / -63.1
+     - -67.3 / -63.1
+     - none / none
+     - none / none
+   * - gradient (VSS grid)
+     - -94.1 / -89.9
+     - -94.1 / -89.9
+     - -94.9 / -90.8
+     - -94.9 / -90.8
+   * - output impedance
+     - -175.0 / -172.6
+     - -175.0 / -172.6
+     - -173.4 / -171.0
+     - -173.4 / -171.0
+   * - driver skew
+     - -99.9 / -98.0
+     - -98.5 / -94.8
+     - -103.1 / -99.1
+     - -102.2 / -98.2
+   * - switching charge
+     - -85.2 / -75.6
+     - -85.9 / -75.7
+     - -84.2 / -74.4
+     - -84.3 / -74.5
+   * - output capacitance
+     - -128.5 / -124.4
+     - -109.8 / -122.5
+     - -128.2 / -124.1
+     - -110.0 / -122.8
+   * - pair A/B difference
+     - -100.7 / -90.6
+     - -78.9 / -79.9
+     - -110.2 / -96.4
+     - -126.8 / -119.4
+   * - noise (estimate)
+     - -111.0 / -107.4
+     - -111.0 / -107.4
+     - -110.7 / -107.2
+     - -110.7 / -107.2
+   * - total, SFDR
+     - 67.4 / 61.3
+     - 66.8 / 63.4
+     - 82.4 / 74.9
+     - 82.4 / 75.1
 
 3. Benches
 ==========

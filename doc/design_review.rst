@@ -323,8 +323,10 @@ signoff/pending lists (rz-mode, drawn-drivers-cells, dem-mode).
        change; the RZ segment runs at tt and ss_cold only, the handoff bench covers RZ at every
        corner, and the extracted drivers and cells cost no more iterations than their schematics.
      - the cost table of the design notes, section 2.12, with each addition and cut of the
-       driver bench change; .ci/run of commit CI_COMMIT in a clean clone: CI_WALL minutes and
-       CI_CPU CPU-minutes, CI_ITER Newton iterations against BASE_ITER for commit c2e8a17
+       driver bench change; .ci/run of commit 89c4ee5 in a clean clone: 24.5 minutes and 159.3
+       CPU-minutes, about 222 to 236 scaled to the speed of the earlier CI runs, and 752,449
+       Newton iterations against 781,822 for commit c2e8a17; the CPU margin is listed in
+       signoff/pending (ci-time)
    * - R27
      - With matched cells the switching charge alone limits SFDR at 50 MHz to 74.1 dBc and the
        image reaches -73.6 dBc at ss_cold, neither of which DEM touches; the 1 ps skew budget left

@@ -53,9 +53,10 @@ schematic).
 ## Results
 
 The table lists every row of the sign-off configuration as the `signoff run` of `.ci/run`
-printed it, in a fresh clone of commit c2e8a17 with an empty HOME (32.7 minutes, 210 minutes of
-CPU, on an otherwise idle 8-core machine). The CI run of commit 1554229, which the documents also
-name, printed the same figures. Every whole-circuit figure comes from the schematic
+printed it, in a fresh clone of commit 89c4ee5 with an empty HOME (24.5 minutes, 159.3 minutes of
+CPU, on an otherwise idle 8-core machine). The CI runs of commits 1554229 and c2e8a17, which the
+documents also name, printed the same figures but for the two model SFDR rows, which the driver
+bench of each cell's own charges moved (design notes, section 2.15). Every whole-circuit figure comes from the schematic
 with the drawn current-source array extracted (capacitance only) in place of its schematic; the
 handoff figures come from the schematic alone, since the handoff bench holds one cell and its own
 unit sources. The model rows come from the Python model with its parameters from the cell and
@@ -79,8 +80,8 @@ its two planted faults caught by LVS.
 | fs_trimmed_mismatch | at most 3 | 0.31966 | % | tt sample 1 | met, extracted array |
 | fs_untrimmed (stretch) | no limit | 0.51292 | % | tt | measured, extracted array (stretch) |
 | power | at most 12 | 5.854 | mW | tt | met, extracted array |
-| sfdr | at least 62 | 66.974 | dBc | fs_cold sample 8 | met, model |
-| sfdr_nyquist (stretch) | at least 58 | 60.39 | dBc | ss_cold sample 2 | met, model (stretch) |
+| sfdr | at least 62 | 66.755 | dBc | ff_cold sample 8 | met, model |
+| sfdr_nyquist (stretch) | at least 58 | 61.755 | dBc | ss_cold sample 8 | met, model (stretch) |
 | model_inl | at most 0.2 | 0.05024 | LSB | tt sample 1 | met, model against extracted array |
 | decoder_bench | at most 0 | 0 | count | - | met, logic simulation |
 | decoder_reset | at most 0 | 0 | count | - | met, logic simulation |
@@ -109,14 +110,18 @@ The planted faults of signoff/qsdac.toml and what caught them in that run are li
 | every driver's late PMOS as wide as its output PMOS | handoff_overlap | -88.4 ps (fs_cold) |
 | the model's cell currents replaced by nominal ones | model_inl | 0.49 LSB (tt sample 1) |
 
-In the same CI run (extracted array), dac_step printed beside its row the clock-to-output delay (CLK at the pin to the centroid of a
-1-LSB step: 576 ps at tt, 448 to 830 ps over the corners), the carry's excess area over a plain
-step (-0.14 to -0.33 LSB ns, a glitch impulse of at most 0.064 pV s) and the same-code handoff
-area (at most 0.008 LSB ns) on each pair. `make model-compare` on the same run (model against
-extracted array) reproduced 21 of
-the model's 24 comparisons with these records, with dac_sine's error spur and with the static
-SFDR of each tt sample. The carry excess at ss_cold and the tone's error spur at tt missed after
-three recorded attempts and are listed in signoff/pending with the other open items.
+CI's dac_step plays only the codes that the settle row needs. The seven-code step record (`make
+step-record` at commit e94a6b3, extracted array) gives the clock-to-output delay (CLK at the pin to
+the centroid of a 1-LSB step: 576 ps at tt, 448 ps at ff_cold and 830 ps at ss_cold), the carry's
+excess area over a plain step (-0.14 to -0.20 LSB ns, a glitch impulse of at most 0.039 pV s at
+those corners) and the same-code handoff area (at most 0.008 LSB ns) on each pair. `make
+model-compare` on the CI run above and that record (model against extracted array) reproduced 15
+of the model's 24 comparisons, among them the static SFDR of each tt sample. The driver bench that
+gives every cell its own charges moved the delay at tt and ss_cold and the carry excess at tt out
+of their tolerances, which ten times tighter reltol brings back at tt; these, the carry excess at
+ss_cold and the tone's error spur at tt are listed in signoff/pending with their attempts. Against
+transistor tones with the draws of CI sample 8 the model's dynamic error holds 5 of 9 harmonic and
+image bins within 3 dB (design notes, section 2.13), and the other four are listed too.
 
 ## Tools
 
