@@ -135,12 +135,7 @@ def sfdr_dbc(samples):
     if not np.all(np.isfinite(record)):
         raise MeasureError("sfdr record holds nan or inf")
 
-    amplitude = amplitudes(record)
-    amplitude[0] = 0.0
-
-    fundamental = int(np.argmax(amplitude))
-    if amplitude[fundamental] == 0.0:
-        raise MeasureError("sfdr record has no signal above DC")
+    amplitude, fundamental = carrier_spectrum(record, "sfdr record")
     others = amplitude.copy()
     others[fundamental] = 0.0
     spur = int(np.argmax(others))
@@ -165,6 +160,16 @@ def amplitudes(record):
     return amplitude
 
 
+def carrier_spectrum(record, what):
+    """Amplitudes of a record with DC set to zero, and the bin of its fundamental, the largest."""
+    amplitude = amplitudes(record)
+    amplitude[0] = 0.0
+    fundamental = int(np.argmax(amplitude))
+    if amplitude[fundamental] == 0.0:
+        raise MeasureError(f"{what} has no signal above DC")
+    return amplitude, fundamental
+
+
 def _dbc(amplitude, carrier):
     return 20 * math.log10(amplitude / carrier) if amplitude > 0 else -math.inf
 
@@ -187,11 +192,7 @@ def error_spurs(samples, codes):
     coefficients, *_ = np.linalg.lstsq(line, record, rcond=None)
     error = record - line @ coefficients
 
-    carrier = amplitudes(record)
-    carrier[0] = 0.0
-    fundamental = int(np.argmax(carrier))
-    if carrier[fundamental] == 0.0:
-        raise MeasureError("error_spurs record has no signal above DC")
+    carrier, fundamental = carrier_spectrum(record, "error_spurs record")
     spectrum = amplitudes(error)
     spectrum[0] = spectrum[fundamental] = 0.0
     spur = int(np.argmax(spectrum))
@@ -209,11 +210,7 @@ def error_spectrum(error, tone):
         raise MeasureError("an error spectrum needs an error and a tone record of one equal length, at least 8")
     if not (np.all(np.isfinite(error)) and np.all(np.isfinite(tone))):
         raise MeasureError("an error spectrum record holds nan or inf")
-    carrier = amplitudes(tone)
-    carrier[0] = 0.0
-    fundamental = int(np.argmax(carrier))
-    if carrier[fundamental] == 0.0:
-        raise MeasureError("the tone record of an error spectrum has no signal above DC")
+    carrier, fundamental = carrier_spectrum(tone, "the tone record of an error spectrum")
     with np.errstate(divide="ignore"):
         return 20 * np.log10(amplitudes(error) / carrier[fundamental]), fundamental
 

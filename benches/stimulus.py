@@ -36,18 +36,18 @@ SINE_SAMPLES = 64
 SINE_CYCLES = 7
 
 
+# The tone and each of its segments are led in by the sample before them, so that the first
+# period of a record is entered from the code that precedes it in steady state.
+TONE_LEAD = 1
+
+
 def sine(cycles=SINE_CYCLES):
     return [int(code) for code in measure.ideal_codes(SINE_SAMPLES, cycles)]
 
 
-TONE_LEAD = 1
-
-
 def sine_sequence():
-    """The tone led in by its own last sample, so that the first period of the record is entered
-    from the code that precedes it in steady state."""
     codes = sine()
-    return [codes[-1]] + codes
+    return codes[-TONE_LEAD:] + codes
 
 
 # dac_sine plays the tone in segments side by side. A segment starts at an even sample, so that
@@ -61,7 +61,7 @@ def segment_sequence(first, count, codes=None):
     codes = sine() if codes is None else list(codes)
     if first % 2 or count < 1 or not 0 <= first < first + count <= len(codes):
         raise ValueError(f"segment ({first}, {count}) must start at an even sample inside the tone")
-    return [codes[first - 1]] + codes[first:first + count]
+    return [codes[(first - lead) % len(codes)] for lead in range(TONE_LEAD, 0, -1)] + codes[first:first + count]
 
 
 def check_segments(segments, count=SINE_SAMPLES):

@@ -174,14 +174,14 @@ def tone_codes(folder):
     sequences = []
     for path, (first, count) in zip(segment_decks(folder), stimulus.SINE_SEGMENTS):
         found = re.findall(r"(?m)^\* Codes: ([\d ]+)$", path.read_text(errors="replace"))
-        if len(found) != 1 or len(found[0].split()) != count + 1:
+        if len(found) != 1 or len(found[0].split()) != count + stimulus.TONE_LEAD:
             raise measure.MeasureError(f"{path}: no stimulus of a lead-in and {count} tone samples")
         sequences.append([int(code) for code in found[0].split()])
-    codes = [code for sequence in sequences for code in sequence[1:]]
-    for sequence, (first, _) in zip(sequences, stimulus.SINE_SEGMENTS):
-        if sequence[0] != codes[first - 1]:
-            raise measure.MeasureError(f"segment at sample {first} is led in by code {sequence[0]}, "
-                                       f"not by the tone's code {codes[first - 1]}")
+    codes = [code for sequence in sequences for code in sequence[stimulus.TONE_LEAD:]]
+    for sequence, (first, count) in zip(sequences, stimulus.SINE_SEGMENTS):
+        if sequence != stimulus.segment_sequence(first, count, codes):
+            raise measure.MeasureError(f"segment at sample {first} is led in by codes "
+                                       f"{sequence[:stimulus.TONE_LEAD]}, not by the tone's own")
     return codes
 
 
