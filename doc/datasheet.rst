@@ -15,8 +15,10 @@ two differential pairs of a cell, A and B, take turns: at every falling CLK edge
 switch hands the cell's current to a switch of the other pair, on the side the data selects. Each
 cell therefore makes exactly one transition per sample whatever the code, and the switching error
 of a cell depends only on its present bit. The drivers make the handoff before they break it, so
-one switch of every cell is always on and the tail never collapses. The decoder is delivered as
-synthesisable SystemVerilog and has been placed and routed with the kit's standard cells.
+from the first falling CLK edge after power-up one switch of every cell is always on and the tail
+never collapses. Before that edge a cell can have every switch off (section 3). The decoder is
+delivered as synthesisable SystemVerilog and has been placed and routed with the kit's standard
+cells.
 
 Figures below name the run that made them and say whether they come from the Python model, the
 schematic, or the schematic with the drawn current-source array extracted (capacitance only).
@@ -106,6 +108,15 @@ the timing figures and their sources.
 The decoder's reset is asynchronous and must be released clear of a rising CLK edge, as the
 benches do half way to the first rising edge.
 
+From power-up until the first falling CLK edge the drivers hold the state that their latches
+powered up in, and a cell can have every switch off. That edge turns every such cell on at once
+and kicks VBN, which recovers through the 100 kohm, 35 pF bias filter, so the full scale is far
+outside the specification's 3 % for microseconds and settles to 0.5 LSB only tens of
+microseconds after the clock first runs. The bias settles over a similar time after power-up.
+CLK must run, with RST_N low, for that time before the output is used. The whole-circuit
+transient benches start from the latch states of a running clock, and no run of the project has
+measured this wait.
+
 4. Performance of the transistor circuit
 ========================================
 
@@ -172,8 +183,8 @@ parameters that block benches measure at the same corner and mismatch sample:
   entering switch and kind (same side or opposite side) and gives each cell's switching charge
   per pair and side and each gate's timing; a sizes run on the corner's nominal models gives the
   dependence of the charge on the output levels; AC runs at four output levels give the
-  code-dependent output capacitance and its dependence on voltage; .noise of a cell and of the
-  bias gives the output noise, added as a seeded sequence.
+  code-dependent output capacitance and its dependence on voltage; .noise of two unary cells on
+  one bias gives an estimate of the output noise (section 7), added as a seeded sequence.
 
 The devices that the macro expands ahead of the clock buffer (bias, trim DAC and array) are
 replaced in the driver bench by stubs that take exactly their mismatch draws, so every driver and
@@ -355,7 +366,8 @@ not included.
 ---------------------------------
 
 The macro carries its own decoupling of thin-oxide NMOS gate capacitance to VSS (decap cell,
-``make decap`` at commit c2e8a17, schematic), as the table gives at 1.2 V.
+``make decap`` at commit c2e8a17, schematic), as the table gives at each corner's own supply
+(1.2 V at tt, 1.32 V at ff_cold, 1.08 V at ss_hot).
 
 .. list-table::
    :header-rows: 1
@@ -403,13 +415,15 @@ decoupling's leakage adds 8.4 uW at tt.
 7. Noise
 ========
 
-The output noise is an estimate from .noise of one unary cell and of the bias at tt (driver
-bench of the model run at tt, commit 15bc1a9, schematic). The bias noise reaches every cell through the mirror and adds coherently, the
-cells' own noise adds in power. The differential output current noise at full scale averages
-6.3e-22 A^2/Hz over 1 to 50 MHz, 177 nA rms in the first Nyquist zone. Against a full-scale tone
-of 2.83 mA rms this is a signal-to-noise ratio of 84 dB, far above the 62 dB of 10-bit
-quantisation. The model adds it as a seeded sequence, and its spur contribution is listed in
-section 5.3.
+The output noise was estimated by scaling two unary cells on one bias to full scale (.noise in
+the driver bench of the model run at tt, commit 15bc1a9, schematic). The cells' own noise adds in
+power over the units, and the bias noise that both take through the mirror adds coherently. The
+estimate is 6.3e-22 A^2/Hz of differential output current noise at full scale, averaged over 1
+to 50 MHz at tt. That scaling leaves out part of the noise that the cascode bias and the
+reference mirror couple into every cell at once, and the noise below 1 MHz, so the whole
+circuit's noise is higher and its SNR lies below the 84 dB that the estimate gives against a
+full-scale tone of 2.83 mA rms. The project has no .noise run of the whole circuit. The model
+adds the estimate as a seeded sequence, and its spur contribution is listed in section 5.3.
 
 8. Full-scale trim
 ==================

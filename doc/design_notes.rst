@@ -897,7 +897,8 @@ samples within 0.86 dB (sample 8, 67.76 against 66.90 dBc), the same as in the r
 
 The decap cell holds 180 pF of inverted sg13_lv_nmos gate on DVDD and 20 pF on AVDD (12.8 fF/um2
 at 1.2 V and tt, ``make decap`` at commit c2e8a17, schematic). The table gives its capacitance and gate leakage at
-the three corners of the bench.
+the three corners of the bench, each at its own supply (1.2 V at tt, 1.32 V at ff_cold, 1.08 V at
+ss_hot).
 
 .. list-table::
    :header-rows: 1

@@ -376,3 +376,9 @@ signoff/pending lists (rz-mode, drawn-drivers-cells, dem-mode).
        3.0 dB at tt and fs_cold, the pair gain of the model 244 ppm against 325 to 335 ppm;
        near Nyquist the image still 4.3 dB low after three attempts, listed in signoff/pending
        (model-sample-dynamics)
+   * - R33
+     - The datasheet claimed a switch on in every cell from power-up, gave a two-cell noise
+       estimate as the circuit's, and the decap leakage at 1.2 V.
+     - misleads a user
+     - Datasheet sections 1, 3, 6.1 and 7 corrected
+     - no run

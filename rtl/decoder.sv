@@ -22,9 +22,10 @@ module decoder (
     logic [143:0]     quad;
 
     // Input register
-    // The reset is asynchronous so that every cell has exactly one switch on
-    // from power-up, before CLK runs. RST_N must be released clear of the
-    // rising edge (the benches release it half way to the first rising edge).
+    // The reset is asynchronous so that Q holds code 512 on pair A from
+    // power-up. The drivers pass it to the switches at the first falling CLK
+    // edge. RST_N must be released clear of the rising edge (the benches
+    // release it half way to the first rising edge).
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) code <= MID_CODE;
         else        code <= D;
