@@ -1223,6 +1223,15 @@ measured 159.3 CPU-minutes are within the budget, but the budget's margin in CPU
 is listed in signoff/pending (ci-time), and a further addition must be paid for in CPU as well as
 in iterations.
 
+``make cost`` on the CI run of commit 4cd41f1, which changed only documents and a comment of the
+decoder, summed the same 752,449 iterations, bench by bench. That ``.ci/run``, in a fresh clone
+with an empty HOME on an 8-core machine, took 52.5 minutes, and its ngspice runs took 308
+CPU-minutes by their own CPU lines (the handoff runs print none). The total CPU of the whole
+``.ci/run`` was not measured. For the same iterations dac_sine took 78.0 CPU-minutes against 37.3
+in the run of commit 89c4ee5 and 54.6 in that of commit 1554229, so this machine ran the same work
+at about 2.1 and 1.4 times their CPU. In CPU this run was over the 224 minutes of the budget,
+which stays listed in signoff/pending (ci-time).
+
 2.13 Model against the transistors at one mismatch sample
 ---------------------------------------------------------
 
